@@ -1,0 +1,91 @@
+* whole channel: calibrate, hold, detect a 35 GHz burst at -50 dBm
+.include cells/channel.spice
+.include benches/port.inc
+.include benches/whole.inc
+.param prf = 1e-8
+.param vpeak = {sqrt(8 * 50 * prf)}
+.options method=trap reltol=1e-4
+
+* burst from 19.0 to 19.1 us, a whole number of periods so the second source cancels the first
+vburst port burst_mid sin(0 {vpeak} 35g 19u)
+vcancel burst_mid 0 sin(0 {-vpeak} 35g 19.1u)
+
+.save v(VOUTP) v(VOUTN) v(DONE) v(DEC) v(CKC) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7)
+.control
+* noise sizing, an estimate
+op
+noise v(VOUTP, VOUTN) iinject lin 1 100k 100k
+let density = inoise_spectrum[0]
+let sigma = density / sqrt(2) * sqrt(1 / (2 * 20n))
+set sigma = $&sigma
+echo "noise_density_pa = $&density"
+
+alterparam noise_sigma = $sigma
+reset
+tran 2n 19.2u 0 10n
+let supply_volts = @vdd[dc]
+let output = v(VOUTP) - v(VOUTN)
+meas tran done_at when v(DONE)=0.6 rise=1
+meas tran held avg output from=18.6u to=18.95u
+meas tran peak avg output from=19.08u to=19.1u
+meas tran ckc_hold max v(CKC) from=18.6u to=19.2u
+let calibration_us = (done_at - 1.25u) * 1e6
+let held_mv = held * 1e3
+let burst = (peak - held) / 1e-8 / 1e6
+echo "calibration_us = $&calibration_us"
+echo "held_mv = $&held_mv"
+echo "burst_mv_per_nw = $&burst"
+
+* decision valid 100 ns before each sampling edge of the search
+let bad_edges = 0
+let low = 0.1 * supply_volts
+let high = 0.9 * supply_volts
+let edge = 3
+let last = floor(done_at * 1e6)
+while edge <= last
+  let early_time = edge * 1e-6 - 100n
+  let late_time = edge * 1e-6 - 1n
+  set early_time = $&early_time
+  set late_time = $&late_time
+  meas tran dec_early find v(DEC) at=$early_time
+  meas tran dec_late find v(DEC) at=$late_time
+  if (dec_early > low and dec_early < high) or (dec_late > low and dec_late < high)
+    let bad_edges = bad_edges + 1
+  end
+  if abs(dec_early - dec_late) > 0.5 * supply_volts
+    let bad_edges = bad_edges + 1
+  end
+  let edge = edge + 1
+end
+echo "dec_bad_edges = $&bad_edges"
+
+let code = 0
+let weight = 1
+foreach index 0 1 2 3 4 5 6 7
+  meas tran level find v(CODE$index) at=18.9u
+  if level > 0.5 * supply_volts
+    let code = code + weight
+  end
+  let weight = weight * 2
+end
+echo "code = $&code"
+
+let works = 1
+if calibration_us > 20
+  let works = 0
+end
+if abs(held_mv) > 40
+  let works = 0
+end
+if bad_edges > 0
+  let works = 0
+end
+if ckc_hold > 0.1 * supply_volts
+  let works = 0
+end
+if burst < 0.3
+  let works = 0
+end
+echo "works = $&works"
+.endc
+.end

@@ -1,0 +1,36 @@
+* constant-gm reference start-up after a supply ramp from 0 V
+.include cells/channel.spice
+.include benches/port.inc
+
+vdd VDD 0 pwl(0 0 10u {vdd})
+* the reference current follows the supply ramp, as from a bench supply
+iref VDD IREF pwl(0 0 10u 10u)
+vrf port 0 0
+xdut VDD 0 RFIN IREF voutp voutn dec ckc slow half code0 code1 code2 code3 code4 code5 code6 code7 detp detn channel
+cvoutp voutp 0 1p
+cvoutn voutn 0 1p
+
+* code 128, search idle, inputs follow the supply
+rcode7 code7 VDD 1k
+rcode6 code6 0 1k
+rcode5 code5 0 1k
+rcode4 code4 0 1k
+rcode3 code3 0 1k
+rcode2 code2 0 1k
+rcode1 code1 0 1k
+rcode0 code0 0 1k
+rhalf half 0 1k
+rckc ckc 0 1k
+rslow slow 0 1k
+.options method=gear reltol=1e-4
+
+.save @n.xdut.xcore.xmt.nsg13_lv_nmos[ids] @n.xdut.xgain.xmt.nsg13_lv_nmos[ids]
+.control
+tran 10n 30u 0 20n uic
+meas tran preamp_tail avg @n.xdut.xcore.xmt.nsg13_lv_nmos[ids] from=25u to=30u
+meas tran gain_tail avg @n.xdut.xgain.xmt.nsg13_lv_nmos[ids] from=25u to=30u
+* the preamp tail is a copy of the reference, 20 uA or two IREF by design
+let bias_ratio = preamp_tail / 20u
+echo "bias_ratio = $&bias_ratio"
+.endc
+.end

@@ -1,0 +1,24 @@
+* whole channel with the search logic, clock, reset and injected chain noise
+* clock edges at 1 us + k us, reset released at 1.25 us
+.param noise_sigma = 0
+.param noise_step = 20n
+
+vdd VDD 0 {vdd}
+iref VDD IREF 10u
+xdut VDD 0 RFIN IREF VOUTP VOUTN DEC CKC SLOW HALF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 DETP DETN channel
+cvoutp VOUTP 0 1p
+cvoutn VOUTN 0 1p
+
+* clock and reset, 1 kohm sources with 1 ns edges
+vclock clock_source 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
+rclock clock_source CLK 1k
+vreset reset_source 0 pwl(0 0 1.25u 0 1.251u {vdd})
+rreset reset_source RST_N 1k
+
+.include benches/sar_cosim.inc
+
+* chain noise, white part referred to the detector loads
+* devices are silent in transient, so the control section sizes noise_sigma from .noise
+inoisep DETP 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+inoisen DETN 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+iinject DETN 0 dc 0 ac 1
