@@ -5,37 +5,37 @@
 vrf port 0 0
 .options method=gear reltol=1e-4
 
-.save v(VOUTP) v(VOUTN) v(DETP) v(DETN) v(DONE) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7) i(vdd)
 .control
 * noise sizing, an estimate
 op
+let unit = abs(@n.xdut.xbias.xm7.nsg13_lv_pmos[ids]) / 128
+set unit = $&unit
 ac lin 1 1k 1k
 let zdet = mag(v(DETN))
 let gain = mag((v(VOUTP) - v(VOUTN)) / (v(DETP) - v(DETN)))
 set zdet = $&zdet
 set gain = $&gain
-noise v(VOUTP, VOUTN) iinject lin 1 100k 100k
-let density = inoise_spectrum[0]
-let out_density = onoise_spectrum[0]
-set out_density = $&out_density
-let sigma = density / sqrt(2) * sqrt(1 / (2 * 20n))
-set sigma = $&sigma
-echo "noise_density_pa = $&density" 
-let unit = @n.xdut.xbias.xm7.nsg13_lv_pmos[ids]
-let unit = abs(unit) / 128
-set unit = $&unit
 noise v(VOUTP, VOUTN) iinject dec 10 1k 100meg
-setplot noise2
 let step = 2 * $unit * $zdet * $gain
 let fast = onoise_total / step
-let slow = $out_density * sqrt(1 / (4 * 0.4u)) / step
-let step_mv = step * 1e3
+set step = $&step
+set fast = $&fast
+noise v(VOUTP, VOUTN) iinject lin 1 100k 100k
+let density = inoise_spectrum
+let sigma = density / sqrt(2) * sqrt(1 / (2 * 20n))
+set sigma = $&sigma
+let slow = onoise_spectrum * sqrt(1 / (4 * 0.4u)) / $step
+let step_mv = $step * 1e3
+let unit_na = $unit * 1e9
+echo "unit_na = $&unit_na"
 echo "step_mv = $&step_mv"
-echo "decision_noise_fast_steps = $&fast"
+echo "noise_density_pa = $&density"
+echo "decision_noise_fast_steps = $fast"
 echo "decision_noise_slow_steps = $&slow"
 
 alterparam noise_sigma = $sigma
 reset
+save v(VOUTP) v(VOUTN) v(DETP) v(DETN) v(DONE) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7) i(vdd)
 tran 2n 20.7u 0 10n
 let detector = v(DETP) - v(DETN)
 let output = v(VOUTP) - v(VOUTN)
@@ -45,20 +45,20 @@ meas tran done_at when v(DONE)=0.6 rise=1
 meas tran supply avg i(vdd) from=18.6u to=20.6u
 let offset_before = before * 1e3
 let offset_after = after * 1e3
-let time = (done_at - 1.25u) * 1e6
+let duration = (done_at - 1.25u) * 1e6
 let supply = -supply * 1e6
 let code = 0
 let weight = 1
 foreach index 0 1 2 3 4 5 6 7
   meas tran level find v(CODE$index) at=20.5u
-  if level > 0.6
+  if level gt 0.6
     let code = code + weight
   end
   let weight = weight * 2
 end
 echo "offset_before = $&offset_before"
 echo "offset_after = $&offset_after"
-echo "time = $&time"
+echo "time = $&duration"
 echo "supply = $&supply"
 echo "code = $&code"
 .endc

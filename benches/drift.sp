@@ -14,7 +14,7 @@ xdut VDD 0 RFIN IREF VOUTP VOUTN DEC CKC SLOW trim_half trim0 trim1 trim2 trim3 
 cvoutp VOUTP 0 1p
 cvoutn VOUTN 0 1p
 
-vclock clock_source 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 rclock clock_source CLK 1k
 vreset reset_source 0 pwl(0 0 1.25u 0 1.251u {vdd})
 rreset reset_source RST_N 1k
@@ -46,17 +46,17 @@ inoisep DETP 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
 inoisen DETN 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
 iinject DETN 0 dc 0 ac 1
 
-.save v(VOUTP) v(VOUTN) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7)
 .control
 * noise sizing, an estimate
 op
 noise v(VOUTP, VOUTN) iinject lin 1 100k 100k
-let density = inoise_spectrum[0]
+let density = inoise_spectrum
 let sigma = density / sqrt(2) * sqrt(1 / (2 * 20n))
 set sigma = $&sigma
 
 alterparam noise_sigma = $sigma
 reset
+save v(VOUTP) v(VOUTN) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7)
 tran 2n 20.7u 0 10n
 let output = v(VOUTP) - v(VOUTN)
 meas tran after avg output from=19u to=20.6u
@@ -64,7 +64,7 @@ let code = 0
 let weight = 1
 foreach index 0 1 2 3 4 5 6 7
   meas tran level find v(CODE$index) at=20.5u
-  if level > 0.6
+  if level gt 0.6
     let code = code + weight
   end
   let weight = weight * 2

@@ -10,18 +10,18 @@
 vburst port burst_mid sin(0 {vpeak} 35g 19u)
 vcancel burst_mid 0 sin(0 {-vpeak} 35g 19.1u)
 
-.save v(VOUTP) v(VOUTN) v(DONE) v(DEC) v(CKC) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7)
 .control
 * noise sizing, an estimate
 op
 noise v(VOUTP, VOUTN) iinject lin 1 100k 100k
-let density = inoise_spectrum[0]
+let density = inoise_spectrum
 let sigma = density / sqrt(2) * sqrt(1 / (2 * 20n))
 set sigma = $&sigma
 echo "noise_density_pa = $&density"
 
 alterparam noise_sigma = $sigma
 reset
+save v(VOUTP) v(VOUTN) v(DONE) v(DEC) v(CKC) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7)
 tran 2n 19.2u 0 10n
 let supply_volts = @vdd[dc]
 let output = v(VOUTP) - v(VOUTN)
@@ -42,17 +42,17 @@ let low = 0.1 * supply_volts
 let high = 0.9 * supply_volts
 let edge = 3
 let last = floor(done_at * 1e6)
-while edge <= last
+while edge le last
   let early_time = edge * 1e-6 - 100n
   let late_time = edge * 1e-6 - 1n
   set early_time = $&early_time
   set late_time = $&late_time
   meas tran dec_early find v(DEC) at=$early_time
   meas tran dec_late find v(DEC) at=$late_time
-  if (dec_early > low and dec_early < high) or (dec_late > low and dec_late < high)
+  if (dec_early gt low and dec_early lt high) or (dec_late gt low and dec_late lt high)
     let bad_edges = bad_edges + 1
   end
-  if abs(dec_early - dec_late) > 0.5 * supply_volts
+  if abs(dec_early - dec_late) gt 0.5 * supply_volts
     let bad_edges = bad_edges + 1
   end
   let edge = edge + 1
@@ -63,7 +63,7 @@ let code = 0
 let weight = 1
 foreach index 0 1 2 3 4 5 6 7
   meas tran level find v(CODE$index) at=18.9u
-  if level > 0.5 * supply_volts
+  if level gt 0.5 * supply_volts
     let code = code + weight
   end
   let weight = weight * 2
@@ -71,19 +71,19 @@ end
 echo "code = $&code"
 
 let works = 1
-if calibration_us > 20
+if calibration_us gt 20
   let works = 0
 end
-if abs(held_mv) > 40
+if abs(held_mv) gt 40
   let works = 0
 end
-if bad_edges > 0
+if bad_edges gt 0
   let works = 0
 end
-if ckc_hold > 0.1 * supply_volts
+if ckc_hold gt 0.1 * supply_volts
   let works = 0
 end
-if burst < 0.3
+if burst lt 0.3
   let works = 0
 end
 echo "works = $&works"

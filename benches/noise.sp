@@ -28,8 +28,12 @@ rhalf half low 1k
 rckc ckc low 1k
 rslow slow low 1k
 
-.save v(detp) v(detn) v(voutp) v(voutn)
 .control
+op
+noise v(voutp, voutn) iinject lin 1 100k 100k
+let density = onoise_spectrum
+set density = $&density
+save v(detp) v(detn) v(voutp) v(voutn)
 op
 let quiet = v(detp) - v(detn)
 let quiet_mv = quiet * 1e3
@@ -51,10 +55,8 @@ let rv = $rise / 1e-7 * gain / 1e6
 set rv = $&rv
 
 * devices are silent in transient, so the noise comes from .noise
-noise v(voutp, voutn) iinject lin 1 100k 100k
-let density = onoise_spectrum[0]
-let nep = density / ($rv * 1e6) * 1e12
-let density_nv = density * 1e9
+let nep = $density / ($rv * 1e6) * 1e12
+let density_nv = $density * 1e9
 echo "output_density_nv = $&density_nv"
 echo "nep = $&nep"
 .endc

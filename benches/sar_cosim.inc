@@ -1,8 +1,8 @@
-* search logic in d_cosim
-* Icarus maps the first node of each list to the most significant bit, so in[2:0]
+* search logic in d_cosim, verilated by `make rtl`
+* the first node of each list is the most significant bit, so in[2:0]
 * is CLK RST_N DEC and out[12:0] is LIMIT DONE CKC SLOW HALF CODE7 ... CODE0
-* build the model from the project root before a run:
-* iverilog -g2012 -s sar_cosim -o build/rtl/sar_cosim.vvp rtl/sar_cosim.sv rtl/sar.sv
+* an Icarus model runs once in an ngspice process, and the noise sizing of the
+* whole-channel benches needs analyses before the transient, so Verilator is used
 
 * in_low equal to in_high leaves no unknown band, because a clock passing
 * through X would give the registers two rising edges
@@ -17,7 +17,7 @@ xcsar_dec DEC 0 cparasitic c=5f
 asar [sar_clk sar_rst_n sar_dec]
 + [sar_limit sar_done sar_ckc sar_slow sar_half sar_code7 sar_code6 sar_code5 sar_code4 sar_code3 sar_code2 sar_code1 sar_code0]
 + sar_logic
-.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim.vvp"] delay=100p
+.model sar_logic d_cosim simulation="$ROOT/build/rtl/sar_cosim.so" delay=100p
 
 asar_out [sar_limit sar_done sar_ckc sar_slow sar_half sar_code7 sar_code6 sar_code5 sar_code4 sar_code3 sar_code2 sar_code1 sar_code0]
 + [LIMIT DONE CKC SLOW HALF CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0]

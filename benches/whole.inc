@@ -1,5 +1,5 @@
 * whole channel with the search logic, clock, reset and injected chain noise
-* clock edges at 1 us + k us, reset released at 1.25 us
+* clock edges at k us from 0, so the logic model takes its reset state at once, reset released at 1.25 us
 .param noise_sigma = 0
 .param noise_step = 20n
 
@@ -10,7 +10,7 @@ cvoutp VOUTP 0 1p
 cvoutn VOUTN 0 1p
 
 * clock and reset, 1 kohm sources with 1 ns edges
-vclock clock_source 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 rclock clock_source CLK 1k
 vreset reset_source 0 pwl(0 0 1.25u 0 1.251u {vdd})
 rreset reset_source RST_N 1k

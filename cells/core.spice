@@ -38,8 +38,8 @@ xced edum VSS cap_cmim w=18.3u l=18.3u
 * loads, 30 kohm
 xrlp top DETP VSS rppd w=1u l=115u b=0
 xrln top DETN VSS rppd w=1u l=115u b=0
-* common-mode drop of 0.35 V, which keeps the preamp pair saturated at fast_hot
-xrcm VDD top VSS rppd w=2u l=135u b=0
+* common-mode drop of 0.33 V, which keeps the preamp pair saturated at fast_hot
+xrcm VDD top VSS rppd w=2u l=127u b=0
 xctop top VSS cap_cmim w=26u l=26u
 * removes 35 GHz from the outputs, 10 MHz pole with the load
 xclp DETP VSS cap_cmim w=18.3u l=18.3u

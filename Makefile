@@ -1,0 +1,50 @@
+CORNER ?= typical
+SAMPLES ?= 0
+CONFIG := signoff/channel.toml
+
+.PHONY: all rtl logic gmid channel check test signoff op trimdac comparator model-test clean
+
+all: rtl
+
+rtl: build/rtl/sar_cosim.so
+
+# vlnggen names its output after the first file's stem, which comes out empty for .sv
+build/rtl/sar_cosim.so: rtl/sar.sv rtl/sar_cosim.sv
+	rm -rf build/rtl/verilate
+	mkdir -p build/rtl/verilate
+	cp rtl/sar_cosim.sv rtl/sar.sv build/rtl/verilate/
+	cd build/rtl/verilate && ngspice vlnggen sar_cosim.sv sar.sv > vlnggen.log 2>&1
+	test -s build/rtl/verilate/.so
+	cp build/rtl/verilate/.so $@
+
+logic:
+	bash rtl/tb/run_logic.sh build/logic
+
+gmid:
+	python3 model/gmid.py model
+
+# the whole channel at one corner: calibration, held code and offset, burst
+channel: rtl
+	signoff sim $(CONFIG) function --corner $(CORNER) --samples 0
+
+op: rtl
+	signoff sim $(CONFIG) op --corner $(CORNER) --samples $(SAMPLES)
+
+trimdac:
+	signoff sim $(CONFIG) trimdac --corner $(CORNER) --samples $(SAMPLES)
+
+comparator:
+	signoff sim $(CONFIG) comparator --corner $(CORNER) --samples $(SAMPLES)
+
+model-test:
+	python3 -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+check: rtl model-test signoff
+
+test: check
+
+clean:
+	rm -rf build

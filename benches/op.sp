@@ -1,0 +1,77 @@
+* operating point and headroom of every chain node
+.include cells/channel.spice
+.include benches/port.inc
+
+vdd VDD 0 {vdd}
+iref VDD IREF 10u
+vrf port 0 0
+xdut VDD 0 RFIN IREF voutp voutn dec ckc slow half code0 code1 code2 code3 code4 code5 code6 code7 detp detn channel
+cvoutp voutp 0 1p
+cvoutn voutn 0 1p
+iinject detn 0 dc 0 ac 1u
+
+* code 128, search idle
+vlow low 0 0
+vhigh high 0 {vdd}
+rcode7 code7 high 1k
+rcode6 code6 low 1k
+rcode5 code5 low 1k
+rcode4 code4 low 1k
+rcode3 code3 low 1k
+rcode2 code2 low 1k
+rcode1 code1 low 1k
+rcode0 code0 low 1k
+rhalf half low 1k
+rckc ckc low 1k
+rslow slow low 1k
+
+* thermal voltage at the run's temperature
+bthermal thermal 0 v = 8.617e-5 * (temper + 273.15)
+rthermal thermal 0 1meg
+
+.control
+op
+let supply_volts = @vdd[dc]
+let thermal = v(thermal)
+
+* a weak-inversion pair is saturated above 4 kT/q, a tail or sink needs 0.15 V and 0.1 V
+* the collector-base junction stays 0.25 V below the emitter junction, so its injection is under 1e-4 of IC at -40 C
+let iref_pin = supply_volts - 0.19 - v(iref)
+let junction = (v(iref) - 0.1) - 0.25 - (v(xdut.xcore.bdum) - v(detp))
+let preamp_tail = v(xdut.xcore.cs) - 0.15
+let preamp_pair = v(xdut.prep) - v(xdut.xcore.cs) - 4 * thermal
+let gain_tail = v(xdut.xgain.cs) - 0.15
+let gain_pair = v(xdut.xgain.outp) - v(xdut.xgain.cs) - 4 * thermal
+let follower_sink = v(voutp) - 0.1
+let margins = vector(7)
+let margins[0] = iref_pin
+let margins[1] = junction
+let margins[2] = preamp_tail
+let margins[3] = preamp_pair
+let margins[4] = gain_tail
+let margins[5] = gain_pair
+let margins[6] = follower_sink
+let headroom = minimum(margins) * 1e3
+
+let detp_v = v(detp)
+let prep_v = v(xdut.prep)
+let vout_v = v(voutp)
+let supply = -i(vdd) * 1e6
+echo "detp_v = $&detp_v"
+echo "prep_v = $&prep_v"
+echo "vout_v = $&vout_v"
+echo "iref_pin_v = $&iref_pin"
+echo "junction_v = $&junction"
+echo "preamp_tail_v = $&preamp_tail"
+echo "preamp_pair_v = $&preamp_pair"
+echo "gain_tail_v = $&gain_tail"
+echo "gain_pair_v = $&gain_pair"
+echo "follower_sink_v = $&follower_sink"
+echo "supply_ua = $&supply"
+echo "headroom = $&headroom"
+
+ac dec 5 100 10k
+let gain = mag((v(voutp) - v(voutn)) / (v(detp) - v(detn)))
+meas ac chain_gain find gain at=1k
+.endc
+.end
