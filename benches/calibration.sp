@@ -7,30 +7,27 @@ vrf port 0 0
 
 .control
 * noise sizing, an estimate
+* the logic model's outputs are low in the operating point, which puts the chain
+* in clipping, so the chain noise is taken at the detector, where it is linear
 op
 let unit = abs(@n.xdut.xbias.xm7.nsg13_lv_pmos[ids]) / 128
 set unit = $&unit
-ac lin 1 1k 1k
-let zdet = mag(v(DETN))
-let gain = mag((v(VOUTP) - v(VOUTN)) / (v(DETP) - v(DETN)))
-set zdet = $&zdet
-set gain = $&gain
-noise v(VOUTP, VOUTN) iinject dec 10 1k 100meg
-let step = 2 * $unit * $zdet * $gain
-let fast = onoise_total / step
-set step = $&step
-set fast = $&fast
-noise v(VOUTP, VOUTN) iinject lin 1 100k 100k
+noise v(DETP, DETN) iinject lin 1 100k 100k
 let density = inoise_spectrum
 let sigma = density / sqrt(2) * sqrt(1 / (2 * 20n))
 set sigma = $&sigma
-let slow = onoise_spectrum * sqrt(1 / (4 * 0.4u)) / $step
-let step_mv = $step * 1e3
+let zdet = onoise_spectrum / inoise_spectrum
+let step = 2 * $unit * zdet
+* noise bandwidths of the chain (1.7 MHz pole) and of the slow comparator filter (0.4 us)
+let fast = onoise_spectrum * sqrt(1.57 * 1.7e6) / step
+let slow = onoise_spectrum * sqrt(1 / (4 * 0.4u)) / step
+let step_uv = step * 1e6
 let unit_na = $unit * 1e9
+let density_pa = density * 1e12
 echo "unit_na = $&unit_na"
-echo "step_mv = $&step_mv"
-echo "noise_density_pa = $&density"
-echo "decision_noise_fast_steps = $fast"
+echo "step_uv = $&step_uv"
+echo "noise_density_pa = $&density_pa"
+echo "decision_noise_fast_steps = $&fast"
 echo "decision_noise_slow_steps = $&slow"
 
 alterparam noise_sigma = $sigma
@@ -42,11 +39,11 @@ let output = v(VOUTP) - v(VOUTN)
 meas tran before avg detector from=0.8u to=1.2u
 meas tran after avg output from=19u to=20.6u
 meas tran done_at when v(DONE)=0.6 rise=1
-meas tran supply avg i(vdd) from=18.6u to=20.6u
+meas tran supply_mean avg i(vdd) from=18.6u to=20.6u
 let offset_before = before * 1e3
 let offset_after = after * 1e3
 let duration = (done_at - 1.25u) * 1e6
-let supply = -supply * 1e6
+let supply = -supply_mean * 1e6
 let code = 0
 let weight = 1
 foreach index 0 1 2 3 4 5 6 7

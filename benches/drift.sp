@@ -47,9 +47,9 @@ inoisen DETN 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
 iinject DETN 0 dc 0 ac 1
 
 .control
-* noise sizing, an estimate
+* noise sizing, an estimate, taken at the detector where the chain is linear
 op
-noise v(VOUTP, VOUTN) iinject lin 1 100k 100k
+noise v(DETP, DETN) iinject lin 1 100k 100k
 let density = inoise_spectrum
 let sigma = density / sqrt(2) * sqrt(1 / (2 * 20n))
 set sigma = $&sigma

@@ -4,16 +4,18 @@
 .include benches/whole.inc
 .param prf = 1e-8
 .param vpeak = {sqrt(8 * 50 * prf)}
-.options method=trap reltol=1e-4
+* gear, which damps the Q-15 match by a few percent, keeps the 19 us run short, and the
+* burst is only held to a floor ten times below the responsivity
+.options method=gear reltol=1e-4
 
 * burst from 19.0 to 19.1 us, a whole number of periods so the second source cancels the first
 vburst port burst_mid sin(0 {vpeak} 35g 19u)
 vcancel burst_mid 0 sin(0 {-vpeak} 35g 19.1u)
 
 .control
-* noise sizing, an estimate
+* noise sizing, an estimate, taken at the detector where the chain is linear
 op
-noise v(VOUTP, VOUTN) iinject lin 1 100k 100k
+noise v(DETP, DETN) iinject lin 1 100k 100k
 let density = inoise_spectrum
 let sigma = density / sqrt(2) * sqrt(1 / (2 * 20n))
 set sigma = $&sigma

@@ -45,9 +45,9 @@ xctop top VSS cap_cmim w=26u l=26u
 xclp DETP VSS cap_cmim w=18.3u l=18.3u
 xcln DETN VSS cap_cmim w=18.3u l=18.3u
 
-* preamplifier pair, gm/id 27, l = 2 um for ro, 0.2 mV sigma
-xma PREN DETP cs VSS sg13_lv_nmos w=150u l=2u as=51p ad=51p ps=300.68u pd=300.68u
-xmb PREP DETN cs VSS sg13_lv_nmos w=150u l=2u as=51p ad=51p ps=300.68u pd=300.68u
+* preamplifier pair, gm/id 26, l = 2 um for ro, 0.3 mV sigma, its gate sets the DETP pole
+xma PREN DETP cs VSS sg13_lv_nmos w=75u l=2u as=25.5p ad=25.5p ps=150.68u pd=150.68u
+xmb PREP DETN cs VSS sg13_lv_nmos w=75u l=2u as=25.5p ad=25.5p ps=150.68u pd=150.68u
 * 20 uA tail, eight units of the bias diode
 xmt cs VBN VSS VSS sg13_lv_nmos w=20u l=10u m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * 44 kohm, 0.44 V drop at 10 uA

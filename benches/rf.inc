@@ -1,0 +1,63 @@
+* 35 GHz transient of the core with its real loads, then the chain's gain from .ac
+* a whole-channel instance of the blocks, with the search idle at code 128
+.include cells/channel.spice
+.include benches/port.inc
+.param prf = 1e-7
+.param vpeak = {sqrt(8 * 50 * prf)}
+.options method=trap
+
+vdd VDD 0 {vdd}
+iref VDD IREF 10u
+vrf port 0 dc 0 sin(0 {vpeak} 35g)
+xdut VDD 0 RFIN IREF voutp voutn dec ckc slow half code0 code1 code2 code3 code4 code5 code6 code7 detp detn channel
+cvoutp voutp 0 1p
+cvoutn voutn 0 1p
+iinject detn 0 dc 0 ac 1u
+
+vlow low 0 0
+vhigh high 0 {vdd}
+rcode7 code7 high 1k
+rcode6 code6 low 1k
+rcode5 code5 low 1k
+rcode4 code4 low 1k
+rcode3 code3 low 1k
+rcode2 code2 low 1k
+rcode1 code1 low 1k
+rcode0 code0 low 1k
+rhalf half low 1k
+rckc ckc low 1k
+rslow slow low 1k
+
+.control
+save v(detp) v(detn) v(voutp) v(voutn)
+op
+let quiet = v(detp) - v(detn)
+set quiet = $&quiet
+
+tran 0.5p 120n 60n 0.5p
+let rectified = v(detp) - v(detn)
+
+* settled value
+* the detector node settles with a 45 ns pole, so the value is extrapolated from three
+* equal windows as for a single pole, and a ratio outside 0 to 0.9 voids the run
+meas tran first avg rectified from=60n to=80n
+meas tran second avg rectified from=80n to=100n
+meas tran third avg rectified from=100n to=120n
+let ratio = (third - second) / (second - first)
+if ratio le 0 or ratio ge 0.9
+  let settled = not_settled
+end
+let settled = third + (third - second) * ratio / (1 - ratio)
+
+let rise = settled - $quiet
+set rise = $&rise
+let det_mv = rise * 1e3
+echo "detector_mv = $&det_mv"
+echo "settling_ratio = $&ratio"
+
+ac dec 5 100 10k
+let chain = mag((v(voutp) - v(voutn)) / (v(detp) - v(detn)))
+meas ac gain find chain at=1k
+let rv = $rise / 1e-7 * gain / 1e6
+set rv = $&rv
+.endc

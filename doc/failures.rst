@@ -1,0 +1,80 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix now in the design.
+
+Preamplifier pair in triode at fast_hot
+  With 30 kOhm detector loads to VDD and a 0.5 V preamplifier load drop, the
+  pair's drain-source voltage was 2 mV at typical and 1 mV at fast_hot, and the
+  chain gain fell to about 1 at fast_hot. The detector and preamplifier drops
+  both hang from VDD, so the pair's margin is the detector drop plus its V_GS
+  less its own load drop, and the weak-inversion V_GS is only 0.1 to 0.3 V.
+  Fix: a shared 16 kOhm resistor above both detector loads lowers DETP and DETN
+  by 0.33 V in common mode, and the preamplifier and gain2 drops were cut to
+  0.44 V and 0.41 V. The chain gain is about 62 instead of the plan's 125.
+
+Tail mirror ratio moved with corners
+  The tails carried 8.1 to 10.1 times the bias diode current between
+  slow_cold and fast_hot with L = 2 um and 4 um devices, because drain-induced
+  barrier lowering raised the tails, whose V_DS is 0.3 to 0.6 V, above the
+  diode, whose V_DS is its own V_GS of 0.13 to 0.25 V. Fix: L = 10 um for the
+  diode and every tail and sink unit.
+
+Preamplifier gain lost to output conductance
+  With L = 0.5 um the pair's gm/ID was 30 but r_o was 63 kOhm against a
+  44 kOhm load, so the stage gain was 8.4 where gm R_L gave 14. Fix: L = 2 um.
+
+Icarus model ran once in an ngspice process
+  The calibration bench sizes its injected noise from .noise before the
+  transient. With the Icarus co-simulation, every analysis after the first
+  printed "This VVP simulation has already run and can not be reused" and the
+  search logic stayed silent in the transient. Fix: the search logic is
+  verilated with ngspice's vlnggen, whose model restarts with each analysis.
+
+Logic outputs low in the operating point
+  In the operating point the co-simulated outputs are low, so the trim code is
+  0 and the chain clips. Noise sized through the clipped chain was wrong by
+  several times. Fix: the whole-channel benches size their noise at
+  DETP - DETN, where the detector is linear at every code.
+
+A vector named time
+  The calibration bench named its result vector time, which replaced the
+  transient's scale, so every later measure read the last point. Fix: the
+  vector is named duration.
+
+Measure lines read as figures
+  A meas result named supply printed a line that signoff read as a second
+  supply figure. Fix: the measure is named supply_mean.
+
+Comparator offset followed the held state
+  The NOR latch driven straight from the StrongARM outputs loaded them with a
+  capacitance that depended on the held state, which gave a 0.6 mV offset that
+  followed the last decision. Fix: a two-inverter buffer on each StrongARM
+  output, so the latch load is the same in every reset.
+
+Comparator offset of 5.6 mV sigma
+  The first sizing ran the input pair near gm/ID 3 with a fully-on 2/0.13 um
+  tail, so latch mismatch reached the input almost unreduced. Fix: a 16 uA
+  tail (gm/ID 13 in the pair), NMOS latch 8/2 um and PMOS latch 4/1 um, which
+  gave 1.4 mV sigma.
+
+Trim DAC ladder disturbed by gate leakage
+  The first ladder was off by up to 2 steps at fast_hot, because thin-oxide
+  gate leakage of 4 to 20 pA/um2 entered the branches. Fix: smaller area in
+  bits 6 to 0 relative to bit 7. The remaining leakage lowers the unit current
+  by 5 % at typical and 20 % at fast_hot.
+
+Trim DAC branches at different drain voltages
+  The ladder was off by 0.5 to 2 steps with its outputs at DETP, because
+  branches at different current densities move differently with drain
+  voltage. Fix: thick-oxide steering switches sized for equal current density,
+  which hold every ladder output at the same voltage.
+
+Search logic reset not seen by the testbench
+  The logic testbench declared rst_n as 0 at time 0, which gives Icarus no
+  falling edge, so the asynchronous reset never fired. Fix: rst_n starts
+  unknown and is driven low at 1 ns.
+
+Co-simulation output scheduled too early
+  d_cosim warned of an output scheduled with an impossible delay when its
+  delay was 10 ps. Fix: a d_cosim delay of 100 ps.
