@@ -57,13 +57,13 @@ set sigma = $&sigma
 alterparam noise_sigma = $sigma
 reset
 save v(VOUTP) v(VOUTN) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7)
-tran 2n 20.7u 0 10n
+tran 2n 21.2u 0 10n
 let output = v(VOUTP) - v(VOUTN)
-meas tran after avg output from=19u to=20.6u
+meas tran after avg output from=19.6u to=21.1u
 let code = 0
 let weight = 1
 foreach index 0 1 2 3 4 5 6 7
-  meas tran level find v(CODE$index) at=20.5u
+  meas tran level find v(CODE$index) at=21u
   if level gt 0.6
     let code = code + weight
   end
@@ -84,10 +84,11 @@ set reference = $&reference
 option temp = -40
 op
 let cold = (v(VOUTP) - v(VOUTN) - $reference) * 1e3
+set cold = $&cold
 option temp = 85
 op
 let hot = (v(VOUTP) - v(VOUTN) - $reference) * 1e3
-echo "offset_drift = $&cold"
+echo "offset_drift = $cold"
 echo "offset_drift = $&hot"
 .endc
 .end

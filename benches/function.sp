@@ -8,9 +8,9 @@
 * burst is only held to a floor ten times below the responsivity
 .options method=gear reltol=1e-4
 
-* burst from 19.0 to 19.1 us, a whole number of periods so the second source cancels the first
-vburst port burst_mid sin(0 {vpeak} 35g 19u)
-vcancel burst_mid 0 sin(0 {-vpeak} 35g 19.1u)
+* burst from 19.5 to 19.6 us, a whole number of periods so the second source cancels the first
+vburst port burst_mid sin(0 {vpeak} 35g 19.5u)
+vcancel burst_mid 0 sin(0 {-vpeak} 35g 19.6u)
 
 .control
 * noise sizing, an estimate, taken at the detector where the chain is linear
@@ -24,13 +24,13 @@ echo "noise_density_pa = $&density"
 alterparam noise_sigma = $sigma
 reset
 save v(VOUTP) v(VOUTN) v(DONE) v(DEC) v(CKC) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7)
-tran 2n 19.2u 0 10n
+tran 2n 19.7u 0 10n
 let supply_volts = @vdd[dc]
 let output = v(VOUTP) - v(VOUTN)
 meas tran done_at when v(DONE)=0.6 rise=1
-meas tran held avg output from=18.6u to=18.95u
-meas tran peak avg output from=19.08u to=19.1u
-meas tran ckc_hold max v(CKC) from=18.6u to=19.2u
+meas tran held avg output from=19.1u to=19.45u
+meas tran peak avg output from=19.58u to=19.6u
+meas tran ckc_hold max v(CKC) from=19.1u to=19.7u
 let calibration_us = (done_at - 1.25u) * 1e6
 let held_mv = held * 1e3
 let burst = (peak - held) / 1e-8 / 1e6
@@ -64,7 +64,7 @@ echo "dec_bad_edges = $&bad_edges"
 let code = 0
 let weight = 1
 foreach index 0 1 2 3 4 5 6 7
-  meas tran level find v(CODE$index) at=18.9u
+  meas tran level find v(CODE$index) at=19.4u
   if level gt 0.5 * supply_volts
     let code = code + weight
   end

@@ -34,15 +34,15 @@ op
 let quiet = v(detp) - v(detn)
 set quiet = $&quiet
 
-tran 0.5p 120n 60n 0.5p
+tran 0.5p 90n 45n 0.5p
 let rectified = v(detp) - v(detn)
 
 * settled value
 * the detector node settles with a 45 ns pole, so the value is extrapolated from three
 * equal windows as for a single pole, and a ratio outside 0 to 0.9 voids the run
-meas tran first avg rectified from=60n to=80n
-meas tran second avg rectified from=80n to=100n
-meas tran third avg rectified from=100n to=120n
+meas tran first avg rectified from=45n to=60n
+meas tran second avg rectified from=60n to=75n
+meas tran third avg rectified from=75n to=90n
 let ratio = (third - second) / (second - first)
 if ratio le 0 or ratio ge 0.9
   let settled = not_settled
