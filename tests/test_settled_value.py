@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def settled_block():
@@ -14,7 +15,8 @@ def settled_block():
     return text[start:end]
 
 
-def run(tmp_path, source):
+def run(tmp_path, case):
+    source = (CASES / case).read_text()
     deck = tmp_path / "deck.sp"
     deck.write_text("\n".join([
         "* settled value on a known waveform",
@@ -35,18 +37,19 @@ def run(tmp_path, source):
     return output, float(found.group(1)) if found else None
 
 
-@pytest.mark.parametrize("final", [7e-3, -7e-3, 3.5e-3])
-def test_single_pole_approach(tmp_path, final):
-    output, value = run(tmp_path, f"vstep s 0 pwl(0 0 1p {final})\nr1 s x 1k\nc1 x 0 45p")
+@pytest.mark.parametrize("case, final", [("pole_45ns_up.cir", 7e-3), ("pole_45ns_down.cir", -7e-3),
+                                         ("pole_45ns_half.cir", 3.5e-3)])
+def test_single_pole_approach(tmp_path, case, final):
+    output, value = run(tmp_path, case)
     assert value == pytest.approx(final, rel=0.01), output
 
 
 def test_slow_pole_still_found(tmp_path):
-    output, value = run(tmp_path, "vstep s 0 pwl(0 0 1p 7m)\nr1 s x 1k\nc1 x 0 90p")
+    output, value = run(tmp_path, "pole_90ns_up.cir")
     assert value == pytest.approx(7e-3, rel=0.02), output
 
 
 def test_ramp_that_never_settles_voids_the_run(tmp_path):
-    output, value = run(tmp_path, "vramp x 0 pwl(0 0 120n 7m)\nrload x 0 1k")
+    output, value = run(tmp_path, "ramp_unsettled.cir")
     assert "Error" in output
     assert value is None or not (6e-3 < value < 8e-3)

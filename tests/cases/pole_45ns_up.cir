@@ -1,0 +1,3 @@
+vstep s 0 pwl(0 0 1p 7m)
+r1 s x 1k
+c1 x 0 45p
