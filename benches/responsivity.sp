@@ -1,4 +1,8 @@
 * responsivity at 35 GHz and -40 dBm
+.control
+set rf_start = 45e-9
+set rf_window = 15e-9
+.endc
 .include benches/rf.inc
 .control
 echo "rv = $rv"

@@ -34,15 +34,22 @@ op
 let quiet = v(detp) - v(detn)
 set quiet = $&quiet
 
-tran 0.5p 90n 45n 0.5p
+* the including deck sets the first window's start and the window length
+let edge1 = $rf_start + $rf_window
+let edge2 = $rf_start + 2 * $rf_window
+let edge3 = $rf_start + 3 * $rf_window
+set edge1 = $&edge1
+set edge2 = $&edge2
+set edge3 = $&edge3
+tran 0.5p $edge3 $rf_start 0.5p
 let rectified = v(detp) - v(detn)
 
 * settled value
 * the detector node settles with a 45 ns pole, so the value is extrapolated from three
 * equal windows as for a single pole, and a ratio outside 0 to 0.9 voids the run
-meas tran first avg rectified from=45n to=60n
-meas tran second avg rectified from=60n to=75n
-meas tran third avg rectified from=75n to=90n
+meas tran first avg rectified from=$rf_start to=$edge1
+meas tran second avg rectified from=$edge1 to=$edge2
+meas tran third avg rectified from=$edge2 to=$edge3
 let ratio = (third - second) / (second - first)
 if ratio le 0 or ratio ge 0.9
   let settled = not_settled

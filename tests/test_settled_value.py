@@ -10,7 +10,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 def settled_block():
     text = (ROOT / "benches" / "rf.inc").read_text()
-    start = text.index("* settled value")
+    start = text.index("* the including deck sets")
     end = text.index("\n", text.index("let settled = third"))
     return text[start:end]
 
@@ -22,8 +22,8 @@ def run(tmp_path, case):
         "* settled value on a known waveform",
         source,
         ".control",
-        "tran 0.5n 120n 0 0.5n",
-        "let rectified = v(x)",
+        "set rf_start = 45e-9",
+        "set rf_window = 15e-9",
         settled_block(),
         'echo "settled = $&settled"',
         ".endc",

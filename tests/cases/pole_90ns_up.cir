@@ -1,3 +1,4 @@
 vstep s 0 pwl(0 0 1p 7m)
-r1 s x 1k
-c1 x 0 90p
+r1 s detp 1k
+c1 detp 0 90p
+vground detn 0 0
