@@ -2,7 +2,7 @@ CORNER ?= typical
 SAMPLES ?= 0
 CONFIG := signoff/channel.toml
 
-.PHONY: all rtl logic gmid channel check test signoff op trimdac comparator model-test clean
+.PHONY: all rtl logic gmid channel check test signoff op trimdac comparator powerup model-test clean
 
 all: rtl
 
@@ -35,6 +35,10 @@ trimdac:
 
 comparator:
 	signoff sim $(CONFIG) comparator --corner $(CORNER) --samples $(SAMPLES)
+
+# a calibration from the supply ramp, about ten minutes a run
+powerup: rtl
+	signoff sim $(CONFIG) powerup --corner $(CORNER) --samples $(SAMPLES) -j 2
 
 model-test:
 	python3 -m pytest -q tests
