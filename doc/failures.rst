@@ -78,3 +78,21 @@ Search logic reset not seen by the testbench
 Co-simulation output scheduled too early
   d_cosim warned of an output scheduled with an impossible delay when its
   delay was 10 ps. Fix: a d_cosim delay of 100 ps.
+
+Trim DAC ladder merged into long devices
+  To cut simulation time, each series and parallel group of the ladder's
+  1 um / 10 um segments was replaced by one device of the summed length and
+  width. The mid-scale transition moved by 12 steps at typical, because the
+  kit's threshold depends on length, so elements of 40 um to 320 um no longer
+  divide in exact ratios. With one 1 um / 40 um device in every leg the ratios
+  held, but the mid-scale sigma rose from 0.15 to 0.18 step, because each leg
+  then carries a single 4 nm width draw. Fix: the segmented ladder was kept.
+
+Trim DAC recovers slowly from a large code change
+  In the whole-channel calibration at typical, setting and clearing bit 6 one
+  microsecond apart left DETP - DETN 4.6 mV away from its final value after
+  1 us and 0.5 mV after 5 us. The likely cause is that the steering pair of a
+  bit is briefly off at a transition, so the ladder nodes, restored only by
+  nA-level currents, recover over microseconds. Not fixed yet. The fine and
+  redundant trials, which settle over 1.5 us with the slow filter, still hold
+  offset_after within 11 mV at every corner over 20 samples.
