@@ -11,6 +11,9 @@ vdd VDD 0 {vdd}
 iref VDD IREF 10u
 vrf port 0 0
 xdut VDD 0 RFIN IREF VOUTP VOUTN DEC CKC SLOW trim_half trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 DETP DETN channel
+* the comparator's nor latch is bistable with the strongarm in reset, which stalled the
+* operating point at slow_cold, so it starts from a held low decision
+.nodeset v(xdut.xcomp.q)=0
 cvoutp VOUTP 0 1p
 cvoutn VOUTN 0 1p
 

@@ -6,6 +6,9 @@
 vdd VDD 0 {vdd}
 iref VDD IREF 10u
 xdut VDD 0 RFIN IREF VOUTP VOUTN DEC CKC SLOW HALF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 DETP DETN channel
+* the comparator's nor latch is bistable with the strongarm in reset, which stalled the
+* operating point at slow_cold, so it starts from a held low decision
+.nodeset v(xdut.xcomp.q)=0
 cvoutp VOUTP 0 1p
 cvoutn VOUTN 0 1p
 

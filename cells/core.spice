@@ -2,10 +2,12 @@
 .subckt core VDD VSS RFIN IREF DETP DETN PREP PREN VBN
 
 * reference, four npn like each side so the mirror is 1:1
-xqr1 IREF IREF eref VSS npn13G2 Nx=1
-xqr2 IREF IREF eref VSS npn13G2 Nx=1
-xqr3 IREF IREF eref VSS npn13G2 Nx=1
-xqr4 IREF IREF eref VSS npn13G2 Nx=1
+* self-heating is off, 1.3 uW a device heats it by 0.01 K, and the thermal node stalled
+* the operating point in the cold
+xqr1 IREF IREF eref VSS npn13G2 Nx=1 selft=0
+xqr2 IREF IREF eref VSS npn13G2 Nx=1 selft=0
+xqr3 IREF IREF eref VSS npn13G2 Nx=1 selft=0
+xqr4 IREF IREF eref VSS npn13G2 Nx=1 selft=0
 * 100 mV at 10 uA, as each side
 xrer eref VSS VSS rppd w=1u l=37.5u b=0
 
@@ -18,20 +20,20 @@ xccp RFIN brf cap_cmim w=9.5u l=9.5u
 xcbd bdum VSS cap_cmim w=26u l=26u
 
 * rf side, 2.5 uA each
-xq1 DETN brf erf VSS npn13G2 Nx=1
-xq2 DETN brf erf VSS npn13G2 Nx=1
-xq3 DETN brf erf VSS npn13G2 Nx=1
-xq4 DETN brf erf VSS npn13G2 Nx=1
+xq1 DETN brf erf VSS npn13G2 Nx=1 selft=0
+xq2 DETN brf erf VSS npn13G2 Nx=1 selft=0
+xq3 DETN brf erf VSS npn13G2 Nx=1 selft=0
+xq4 DETN brf erf VSS npn13G2 Nx=1 selft=0
 * 1 + gm re = 4.8 at dc and video
 xrer2 erf VSS VSS rppd w=1u l=37.5u b=0
 * 0.5 pF grounds the emitter at 35 GHz and sits at 32 MHz with re
 xcer erf VSS cap_cmim w=18.3u l=18.3u
 
 * dummy side
-xq5 DETP bdum edum VSS npn13G2 Nx=1
-xq6 DETP bdum edum VSS npn13G2 Nx=1
-xq7 DETP bdum edum VSS npn13G2 Nx=1
-xq8 DETP bdum edum VSS npn13G2 Nx=1
+xq5 DETP bdum edum VSS npn13G2 Nx=1 selft=0
+xq6 DETP bdum edum VSS npn13G2 Nx=1 selft=0
+xq7 DETP bdum edum VSS npn13G2 Nx=1 selft=0
+xq8 DETP bdum edum VSS npn13G2 Nx=1 selft=0
 xred edum VSS VSS rppd w=1u l=37.5u b=0
 xced edum VSS cap_cmim w=18.3u l=18.3u
 

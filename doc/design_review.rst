@@ -102,5 +102,7 @@ No limit of the specification was eased.
      - The ITRIM node of the trim DAC settles with a 14 us time constant,
        so RST_N must stay low for at least 100 us after VDD and IREF are
        valid. The datasheet states it.
-     - not covered yet: a calibration from the supply ramp stands in
-       signoff/pending.
+     - powerup bench (make powerup, not in CI, about ten minutes a run):
+       supply and IREF ramp in 10 us, RST_N released 100 us later. Two
+       samples at typical, with -4.0 mV and -1.9 mV at the detector before,
+       held 0.97 mV and 1.23 mV at the output, without injected noise.

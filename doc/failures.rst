@@ -96,3 +96,12 @@ Trim DAC recovers slowly from a large code change
   nA-level currents, recover over microseconds. Not fixed yet. The fine and
   redundant trials, which settle over 1.5 us with the slow filter, still hold
   offset_after within 11 mV at every corner over 20 samples.
+
+Operating point lost in the cold
+  One mismatch sample of the calibration bench at slow_cold aborted its
+  operating point, and the others reached it only through ngspice's transient
+  fallback. Two causes were found. The npn13G2 self-heating node returned NaN
+  in its temperature limit, and the comparator's NOR latch is bistable while
+  the StrongARM rests in reset. Fix: self-heating is off in the detector and
+  reference devices (it is 0.01 K at 1.3 uW a device), and every bench starts
+  the latch from a held low decision by a nodeset.
