@@ -2,8 +2,8 @@
 * a shorter transient than the responsivity bench, which the extrapolation covers, because
 * the responsivity only scales a noise figure with a wide margin here
 .control
-set rf_start = 15e-9
-set rf_window = 5e-9
+set rf_start = 30e-9
+set rf_window = 10e-9
 .endc
 .include benches/rf.inc
 .control
