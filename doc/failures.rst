@@ -105,3 +105,15 @@ Operating point lost in the cold
   the StrongARM rests in reset. Fix: self-heating is off in the detector and
   reference devices (it is 0.01 K at 1.3 uW a device), and every bench starts
   the latch from a held low decision by a nodeset.
+
+Burst lost in the noise at slow_cold
+  The function bench at slow_cold held its code but read the 100 ns burst at
+  -50 dBm as -0.04 MV/W. The match is tuned at typical, so the settled
+  responsivity there is 1.65 MV/W, and in 100 ns the output reaches about a
+  third of its settled step, which the injected chain noise exceeds. Not fixed
+  yet. The row stands in signoff/pending.
+
+Operating point aborted in one cold sample
+  Sample 16 at slow_cold still aborts its first operating point after the
+  latch nodeset and with self-heating off, so its calibration run gives no
+  value. Not fixed yet. The row stands in signoff/pending.
