@@ -34,7 +34,7 @@ RST_N must stay low for at least 100 us after VDD and IREF are valid, because th
 
 ## Results
 
-Figures from `bash .ci/run` (`signoff run signoff/channel.toml`) on a clean clone at commit eecd29a, 2026-12-19, whose last line was SIGNOFF FAIL because the two slow_cold items below were not yet listed as open. They are now in signoff/pending. Every figure comes from the schematic: the core is not drawn yet, and the Python model is not built yet.
+Figures from `bash .ci/run` (`signoff run signoff/channel.toml`) on a clean clone at commit 286a0c8, 2026-12-19, whose last line was SIGNOFF OPEN: everything that failed stands in signoff/pending. Every figure comes from the schematic: the core is not drawn yet, and the Python model is not built yet.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
