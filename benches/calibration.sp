@@ -18,8 +18,8 @@ let sigma = density / sqrt(2) * sqrt(1 / (2 * 20n))
 set sigma = $&sigma
 let zdet = onoise_spectrum / inoise_spectrum
 let step = 2 * $unit * zdet
-* noise bandwidths of the chain (1.7 MHz pole) and of the slow comparator filter (0.4 us)
-let fast = onoise_spectrum * sqrt(1.57 * 1.7e6) / step
+* noise bandwidths of the chain (2.9 MHz pole) and of the slow comparator filter (0.4 us)
+let fast = onoise_spectrum * sqrt(1.57 * 2.9e6) / step
 let slow = onoise_spectrum * sqrt(1 / (4 * 0.4u)) / step
 let step_uv = step * 1e6
 let unit_na = $unit * 1e9

@@ -46,7 +46,7 @@ No limit of the specification was eased.
        R_B of 5 kOhm, and chain noise injected as seeded trrandom currents
        sized from the bench's own .noise.
      - calibration and function benches, which print the decision noise in
-       steps as an estimate (0.74 fast, 0.36 slow at typical).
+       steps as an estimate (0.97 fast, 0.36 slow at typical).
    * - 4
      - Drift after a 27 C calibration reached -245 mV and +100 mV with a
        fixed trim current.

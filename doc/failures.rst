@@ -117,3 +117,9 @@ Operating point aborted in one cold sample
   Sample 16 at slow_cold still aborts its first operating point after the
   latch nodeset and with self-heating off, so its calibration run gives no
   value. Not fixed yet. The row stands in signoff/pending.
+
+Decision noise estimate at a stale bandwidth
+  The calibration bench took the chain's noise bandwidth from a 1.7 MHz pole,
+  the video bandwidth before the preamplifier and gain2 pairs were made
+  smaller, so its fast-filter decision noise read 0.74 step at typical instead
+  of 0.97. Fix: the bench uses the 2.9 MHz of the present chain.
