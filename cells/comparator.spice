@@ -26,12 +26,14 @@ xcwfp FP VSS cparasitic c=5f
 xcwfn FN VSS cparasitic c=5f
 
 * slow setting
-* The slow capacitor is shorted while SLOW is low, so it holds no differential charge
-* and the first fine trial can only lag the input, never change its sign.
+* Both plates of the slow capacitor are held at VSS while SLOW is low, so it holds no
+* differential charge and the first fine trial can only lag the input, never change its sign.
+* A plate left floating between off switches stopped the operating point in the cold.
 * 1 um switches are a few kOhm on, far below the 100 kOhm filter arm
 xmslowcp FP SLOWD CSP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmslowcn FN SLOWD CSN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmslowsh CSP SLOWB CSN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmslowgp CSP SLOWB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmslowgn CSN SLOWB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 1.7 pF across the pair is 3.5 pF to each arm for the difference, 0.38 us with 100 kOhm
 xcslow CSP CSN cap_cmim w=34u l=34u
 xcwsp CSP VSS cparasitic c=4f

@@ -114,9 +114,17 @@ Burst lost in the noise at slow_cold
   yet. The row stands in signoff/pending.
 
 Operating point aborted in one cold sample
-  Sample 16 at slow_cold still aborts its first operating point after the
-  latch nodeset and with self-heating off, so its calibration run gives no
-  value. Not fixed yet. The row stands in signoff/pending.
+  Sample 16 at slow_cold aborted its first operating point after the latch
+  nodeset and with self-heating off, so its calibration run gave no value, and
+  the other samples reached their operating points only through the transient
+  fallback. With the search logic replaced by fixed code inputs the operating
+  point still failed gmin and source stepping, and 1 TOhm from the comparator's
+  slow capacitor plate to ground was enough to make it converge. The cause is
+  the slow capacitor: while SLOW is low its two plates were shorted to each
+  other but connected to nothing else, only to off switches whose leakage at
+  -40 C is far below the solver's tolerances. Fix: both plates are held at VSS
+  through their own switches while SLOW is low, which keeps the capacitor free
+  of differential charge as before.
 
 Decision noise estimate at a stale bandwidth
   The calibration bench took the chain's noise bandwidth from a 1.7 MHz pole,
