@@ -2,6 +2,7 @@
 .include cells/channel.spice
 .include benches/port.inc
 .include benches/whole.inc
+xdut VDD 0 RFIN IREF VOUTP VOUTN DEC CKC SLOW HALF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 DETP DETN channel
 vrf port 0 0
 .options method=gear reltol=1e-4
 

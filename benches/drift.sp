@@ -1,27 +1,13 @@
 * offset drift from -40 to 85 C after one calibration at 27 C
 .include cells/channel.spice
 .include benches/port.inc
-.param noise_sigma = 0
-.param noise_step = 20n
 .param hold = 0
 .param held_code = 0
 .options method=gear reltol=1e-4
 
-vdd VDD 0 {vdd}
-iref VDD IREF 10u
 vrf port 0 0
+.include benches/whole.inc
 xdut VDD 0 RFIN IREF VOUTP VOUTN DEC CKC SLOW trim_half trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 DETP DETN channel
-* the comparator's nor latch is bistable with the strongarm in reset, which stalled the
-* operating point at slow_cold, so it starts from a held low decision
-.nodeset v(xdut.xcomp.q)=0
-cvoutp VOUTP 0 1p
-cvoutn VOUTN 0 1p
-
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
-rclock clock_source CLK 1k
-vreset reset_source 0 pwl(0 0 1.25u 0 1.251u {vdd})
-rreset reset_source RST_N 1k
-.include benches/sar_cosim.inc
 
 * held code for the temperature runs
 * ngspice cannot change temperature within a transient, so the code found at 27 C
@@ -44,10 +30,6 @@ rtrim5 trim5_source trim5 1k
 rtrim6 trim6_source trim6 1k
 rtrim7 trim7_source trim7 1k
 rhalf half_source trim_half 1k
-
-inoisep DETP 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
-inoisen DETN 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
-iinject DETN 0 dc 0 ac 1
 
 .control
 * noise sizing, an estimate, taken at the detector where the chain is linear

@@ -1,14 +1,11 @@
-* whole channel with the search logic, clock, reset and injected chain noise
+* search logic, clock, reset, supply and injected chain noise around the whole channel
+* the including deck instances the channel as xdut
 * clock edges at k us from 0, so the logic model takes its reset state at once, reset released at 1.25 us
 .param noise_sigma = 0
 .param noise_step = 20n
 
 vdd VDD 0 {vdd}
 iref VDD IREF 10u
-xdut VDD 0 RFIN IREF VOUTP VOUTN DEC CKC SLOW HALF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 DETP DETN channel
-* the comparator's nor latch is bistable with the strongarm in reset, which stalled the
-* operating point at slow_cold, so it starts from a held low decision
-.nodeset v(xdut.xcomp.q)=0
 cvoutp VOUTP 0 1p
 cvoutn VOUTN 0 1p
 
