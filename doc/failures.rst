@@ -86,16 +86,49 @@ Trim DAC ladder merged into long devices
   kit's threshold depends on length, so elements of 40 um to 320 um no longer
   divide in exact ratios. With one 1 um / 40 um device in every leg the ratios
   held, but the mid-scale sigma rose from 0.15 to 0.18 step, because each leg
-  then carries a single 4 nm width draw. Fix: the segmented ladder was kept.
+  then carries a single 4 nm width draw. A single 4 um wide device in place of
+  four 1 um segments was no better, because at L = 10 um it carries 5 % more
+  current per width than a 1 um device at typical and 17 % more at slow_cold.
+  Fix: every element is now built of one 1 um / 12 um finger. Parallel
+  segments are fingers of one device (ng), which keeps the 1 um width of
+  every other element and takes one width draw on the whole width, so the
+  ladder has 91 devices instead of 324.
+
+Trim DAC ladder out of saturation at slow_cold
+  The first merged ladder used 1 um / 20 um fingers and a reference of seven
+  segments for the wider trim range. Its gate rose to 0.64 V at slow_cold,
+  where the outputs sit near 0.34 V, and the top segments left saturation,
+  so the carries of bits 2 to 5 were 0.2 step off. Fix: 12 um fingers, which
+  bring the gate back to 0.57 V at slow_cold, and steering switches of equal
+  0.525 um fingers scaled with the bit current.
+
+Trim DAC lower ladder area moved the mid-scale transition at fast_hot
+  Doubling the area of the s6 element and of bit 5 lowered the random carry
+  errors, but the gate leakage into the lower ladder then moved the
+  mid-scale transition by 0.71 step at fast_hot. Fix: s6 and the lower bits
+  keep small elements, which gives 0.14 step at fast_hot.
 
 Trim DAC recovers slowly from a large code change
-  In the whole-channel calibration at typical, setting and clearing bit 6 one
-  microsecond apart left DETP - DETN 4.6 mV away from its final value after
-  1 us and 0.5 mV after 5 us. The likely cause is that the steering pair of a
-  bit is briefly off at a transition, so the ladder nodes, restored only by
-  nA-level currents, recover over microseconds. Not fixed yet. The fine and
-  redundant trials, which settle over 1.5 us with the slow filter, still hold
-  offset_after within 11 mV at every corner over 20 samples.
+  In the whole-channel calibration at slow_cold, DETP - DETN barely moved at
+  each code change and drifted through the run. The steering switches were
+  not the cause: with an operating point that converges, the error 0.5 us
+  after a change of code 128 to 64, 64 to 96, 127 to 128 or 128 to 127 is
+  below 0.04 step at every corner. The operating point of the whole channel
+  fails at slow_cold because of the comparator latch, and the transient
+  fallback of ngspice runs for 10 us only. The trim reference node carries
+  about 24 pF of ladder gate against 1.7 uS and settles with a time constant
+  of about 14 us (19 us at slow_cold), so it started the run at 0.34 V
+  instead of 0.54 V, with the DAC at a small fraction of its current. Fix: the
+  trimsettle bench adds 1 TOhm from every node (rshunt), which lets the
+  operating point converge. The calibration and function benches still start
+  from the fallback at slow_cold.
+
+Trim range short of four sigma
+  With a unit of ITRIM / 128 the range from code 128 to the nearer end was
+  17.0 mV at typical, 12.5 mV at slow_cold and 19.3 mV at fast_hot against
+  19.6 mV. Fix: the reference has seven segments against the ladder's leg of
+  two, so the ladder sinks 3.5 ITRIM, and the range is 29.8, 21.8 and
+  34.2 mV.
 
 Operating point lost in the cold
   One mismatch sample of the calibration bench at slow_cold aborted its
