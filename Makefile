@@ -1,8 +1,9 @@
 CORNER ?= typical
 SAMPLES ?= 0
+JOBS ?= 2
 CONFIG := signoff/channel.toml
 
-.PHONY: all rtl logic gmid channel check test signoff op trimdac comparator powerup model-test clean
+.PHONY: all rtl logic gmid channel check test signoff op trimdac comparator powerup calibration-sweep model-test clean
 
 all: rtl
 
@@ -39,6 +40,11 @@ comparator:
 # a calibration from the supply ramp, about ten minutes a run
 powerup: rtl
 	signoff sim $(CONFIG) powerup --corner $(CORNER) --samples $(SAMPLES) -j 2
+
+# the calibration over 100 mismatch samples at slow_cold, on seeds that CI never draws
+SWEEP_SEED ?= 7
+calibration-sweep: rtl
+	signoff sim $(CONFIG) calibration --corner slow_cold --samples 100 --seed $(SWEEP_SEED) -j $(JOBS) --out build/sweep/calibration
 
 model-test:
 	python3 -m pytest -q tests

@@ -3,12 +3,12 @@
 .include benches/port.inc
 .include benches/whole.inc
 xdut VDD 0 RFIN IREF VOUTP VOUTN DEC CKC SLOW HALF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 DETP DETN channel
-.param prf = 1e-7
+.param prf = 1.585e-7
 .param vpeak = {sqrt(8 * 50 * prf)}
 .param burst_start = 20.2u
-.param burst_length = 80n
-* gear at reltol 1e-3 takes the 35 GHz burst in half the steps of trapezoidal integration
-* at 1e-4, and the burst is only held to a floor ten times below the responsivity
+.param burst_length = 50n
+* gear at reltol 1e-3, because the burst is only held to a floor several times below the
+* responsivity
 .options method=gear reltol=1e-3
 
 * burst of a whole number of periods, so the second source cancels the first
@@ -34,12 +34,12 @@ set sigma = $&sigma
 alterparam noise_sigma = $sigma
 reset
 save v(power) v(VOUTP) v(VOUTN) v(DONE) v(DEC) v(CKC) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7)
-tran 2n 20.34u 0 10n
+tran 2n 20.29u 0 10n
 let supply_volts = @vdd[dc]
 let output = v(VOUTP) - v(VOUTN)
 meas tran done_at when v(DONE)=0.6 rise=1
 meas tran held avg output from=19.2u to=20.2u
-meas tran ckc_hold max v(CKC) from=19.1u to=20.34u
+meas tran ckc_hold max v(CKC) from=19.1u to=20.29u
 let calibration_us = (done_at - 1.25u) * 1e6
 let held_mv = held * 1e3
 
@@ -58,7 +58,7 @@ end
 let spread = sqrt(mean((windows - mean(windows))^2) * 25 / 24)
 
 * burst step, read in the 40 ns after the 35 GHz stops, near the peak of the chain's response
-meas tran peak avg output from=20.28u to=20.32u
+meas tran peak avg output from=20.25u to=20.29u
 let step = peak - held
 let burst = step / v(power)[0] / 1e6
 let burst_snr = step / spread

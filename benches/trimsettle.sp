@@ -2,18 +2,12 @@ trim dac settling and range in the whole channel
 .include cells/channel.spice
 .include benches/port.inc
 
-* 1 TOhm from every node lets the operating point converge at slow_cold, where the
-* comparator latch otherwise stops gmin and source stepping and the transient fallback
-* leaves the trim reference unsettled
-.options method=gear reltol=1e-5 rshunt=1e12
+.options method=gear reltol=1e-5
 
 vdd VDD 0 {vdd}
 iref VDD IREF 10u
 vrf port 0 0
 xdut VDD 0 RFIN IREF voutp voutn dec ckc slow half code0 code1 code2 code3 code4 code5 code6 code7 detp detn channel
-* the comparator's nor latch is bistable with the strongarm in reset, which stalled the
-* operating point at slow_cold, so it starts from a held low decision
-.nodeset v(xdut.xcomp.q)=0
 cvoutp voutp 0 1p
 cvoutn voutn 0 1p
 
