@@ -11,7 +11,8 @@ vrf port 0 0
 * the logic model's outputs are low in the operating point, which puts the chain
 * in clipping, so the chain noise is taken at the detector, where it is linear
 op
-let unit = abs(@n.xdut.xbias.xm7.nsg13_lv_pmos[ids]) / 128
+* the ladder sinks 3.5 ITRIM as 255.5 units
+let unit = abs(@n.xdut.xbias.xm7.nsg13_lv_pmos[ids]) / 73
 set unit = $&unit
 noise v(DETP, DETN) iinject lin 1 100k 100k
 let density = inoise_spectrum
@@ -19,9 +20,9 @@ let sigma = density / sqrt(2) * sqrt(1 / (2 * 20n))
 set sigma = $&sigma
 let zdet = onoise_spectrum / inoise_spectrum
 let step = 2 * $unit * zdet
-* noise bandwidths of the chain (2.9 MHz pole) and of the slow comparator filter (0.4 us)
-let fast = onoise_spectrum * sqrt(1.57 * 2.9e6) / step
-let slow = onoise_spectrum * sqrt(1 / (4 * 0.4u)) / step
+* noise bandwidths of the chain (5 MHz pole) and of the slow comparator filter (0.7 us)
+let fast = onoise_spectrum * sqrt(1.57 * 5e6) / step
+let slow = onoise_spectrum * sqrt(1 / (4 * 0.7u)) / step
 let step_uv = step * 1e6
 let unit_na = $unit * 1e9
 let density_pa = density * 1e12

@@ -34,8 +34,9 @@ xmslowcp FP SLOWD CSP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 xmslowcn FN SLOWD CSN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmslowgp CSP SLOWB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmslowgn CSN SLOWB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 1.7 pF across the pair is 3.5 pF to each arm for the difference, 0.38 us with 100 kOhm
-xcslow CSP CSN cap_cmim w=34u l=34u
+* 3.5 pF across the pair is 6.9 pF to each arm for the difference, 0.7 us with 100 kOhm,
+* which takes the fine decisions' chain noise to 0.3 step and still settles a 4-step trial to 0.5 step
+xcslow CSP CSN cap_cmim w=48u l=48u
 xcwsp CSP VSS cparasitic c=4f
 xcwsn CSN VSS cparasitic c=4f
 
