@@ -1,7 +1,7 @@
 * responsivity at 35 GHz and -40 dBm
 .control
-set rf_start = 45e-9
-set rf_window = 15e-9
+set rf_start = 30e-9
+set rf_window = 10e-9
 .endc
 .include benches/rf.inc
 .control

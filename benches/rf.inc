@@ -29,7 +29,8 @@ let edge3 = $rf_start + 3 * $rf_window
 set edge1 = $&edge1
 set edge2 = $&edge2
 set edge3 = $&edge3
-tran 0.5p $edge3 $rf_start 0.5p
+* 1 ps steps read the same rectified voltage as 0.5 ps within 0.3 %, 1.5 ps read 18 % low
+tran 1p $edge3 $rf_start 1p
 let rectified = v(detp) - v(detn)
 
 * settled value
