@@ -37,16 +37,18 @@ op
 let supply_volts = @vdd[dc]
 let thermal = v(thermal)
 
-* a weak-inversion pair is saturated above 4 kT/q, a tail or sink needs 0.15 V and 0.1 V
+* a weak-inversion pair is saturated above 4 kT/q, a tail or bleed needs 0.15 V, a sink 0.1 V
 * the collector-base junction stays 0.25 V below the emitter junction, so its injection is under 1e-4 of IC at -40 C
 let iref_pin = supply_volts - 0.19 - v(iref)
 let junction = (v(iref) - 0.1) - 0.25 - (v(xdut.xcore.bdum) - v(detp))
 let preamp_tail = v(xdut.xcore.cs) - 0.15
 let preamp_pair = v(xdut.prep) - v(xdut.xcore.cs) - 4 * thermal
+let preamp_bleed = supply_volts - v(xdut.prep) - 0.15
 let gain_tail = v(xdut.xgain.cs) - 0.15
 let gain_pair = v(xdut.xgain.outp) - v(xdut.xgain.cs) - 4 * thermal
+let gain_bleed = supply_volts - v(xdut.xgain.outp) - 0.15
 let follower_sink = v(voutp) - 0.1
-let margins = vector(7)
+let margins = vector(9)
 let margins[0] = iref_pin
 let margins[1] = junction
 let margins[2] = preamp_tail
@@ -54,6 +56,8 @@ let margins[3] = preamp_pair
 let margins[4] = gain_tail
 let margins[5] = gain_pair
 let margins[6] = follower_sink
+let margins[7] = preamp_bleed
+let margins[8] = gain_bleed
 let headroom = minimum(margins) * 1e3
 
 let detp_v = v(detp)
@@ -67,8 +71,10 @@ echo "iref_pin_v = $&iref_pin"
 echo "junction_v = $&junction"
 echo "preamp_tail_v = $&preamp_tail"
 echo "preamp_pair_v = $&preamp_pair"
+echo "preamp_bleed_v = $&preamp_bleed"
 echo "gain_tail_v = $&gain_tail"
 echo "gain_pair_v = $&gain_pair"
+echo "gain_bleed_v = $&gain_bleed"
 echo "follower_sink_v = $&follower_sink"
 echo "supply_ua = $&supply"
 echo "headroom = $&headroom"

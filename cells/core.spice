@@ -1,5 +1,5 @@
 * detector pair, reference, loads and preamplifier
-.subckt core VDD VSS RFIN IREF DETP DETN PREP PREN VBN
+.subckt core VDD VSS RFIN IREF DETP DETN PREP PREN VBN VBP
 
 * reference, four npn like each side so the mirror is 1:1
 * self-heating is off, 1.3 uW a device heats it by 0.01 K, and the thermal node stalled
@@ -40,21 +40,33 @@ xced edum VSS cap_cmim w=18.3u l=18.3u
 * loads, 30 kohm
 xrlp top DETP VSS rppd w=1u l=115u b=0
 xrln top DETN VSS rppd w=1u l=115u b=0
-* common-mode drop of 0.33 V, which keeps the preamp pair saturated at fast_hot
-xrcm VDD top VSS rppd w=2u l=127u b=0
+* common-mode drop of 0.29 V, the preamp pair at fast_hot against its tail at slow_cold
+xrcm VDD top VSS rppd w=2u l=112u b=0
 xctop top VSS cap_cmim w=26u l=26u
 * removes 35 GHz from the outputs, 10 MHz pole with the load
 xclp DETP VSS cap_cmim w=18.3u l=18.3u
 xcln DETN VSS cap_cmim w=18.3u l=18.3u
 
-* preamplifier pair, gm/id 26, l = 2 um for ro, 0.3 mV sigma, its gate sets the DETP pole
-xma PREN DETP cs VSS sg13_lv_nmos w=75u l=2u as=25.5p ad=25.5p ps=150.68u pd=150.68u
-xmb PREP DETN cs VSS sg13_lv_nmos w=75u l=2u as=25.5p ad=25.5p ps=150.68u pd=150.68u
-* 20 uA tail, eight units of the bias diode
-xmt cs VBN VSS VSS sg13_lv_nmos w=20u l=10u m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* 44 kohm, 0.44 V drop at 10 uA
-xrpp VDD PREP VSS rppd w=1u l=171u b=0
-xrpn VDD PREN VSS rppd w=1u l=171u b=0
+* preamplifier pair, gm/id 25, l = 2 um for ro, 0.3 mV sigma
+* fingers of 10 um or less, wider single fingers leave the fitted range of the models
+xma PREN DETP cs VSS sg13_lv_nmos w=75u l=2u ng=8 as=17.06p ad=14.25p ps=97.39u pd=78.04u
+xmb PREP DETN cs VSS sg13_lv_nmos w=75u l=2u ng=8 as=17.06p ad=14.25p ps=97.39u pd=78.04u
+* 22 uA tail, ten units of the bias diode, 0.6 of 2 iref at slow_cold
+xmt cs VBN VSS VSS sg13_lv_nmos w=20u l=10u ng=2 m=10 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+
+* bleeds
+* 5 uA of each 11 uA drain current comes from the bleed, so the load is 71 kohm at a 0.41 V drop
+* gm/id 12, the bleed noise adds under 20 % to the pair's
+xmbp PREP VBP VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmbn PREN VBP VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xrpp VDD PREP VSS rppd w=1u l=276u b=0
+xrpn VDD PREN VSS rppd w=1u l=276u b=0
+
+* neutralisation
+* 54 fF from each input to the in-phase output cancels most of the pair's miller capacitance,
+* which had set the DETP pole near 3 MHz
+xcnp DETP PREP cap_cmim w=6u l=6u
+xcnn DETN PREN cap_cmim w=6u l=6u
 
 * wire loads
 xw1 DETP VSS cparasitic c=15f

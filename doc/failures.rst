@@ -123,3 +123,30 @@ Decision noise estimate at a stale bandwidth
   the video bandwidth before the preamplifier and gain2 pairs were made
   smaller, so its fast-filter decision noise read 0.74 step at typical instead
   of 0.97. Fix: the bench uses the 2.9 MHz of the present chain.
+
+Wide single fingers outside the model range
+  A sg13_lv_pmos of 40 um in one finger carried a twelfth of the current of
+  four 10 um fingers at the same bias, and a 75 um sg13_lv_nmos finger carried
+  2.8 times as much. The kit's models are fitted for fingers up to about
+  10 um, and the bias core, tails, sinks and both gain pairs used single
+  fingers of 20 to 75 um. A first bleed of 28 um gave less current than one
+  of 20 um. Fix: every device of the bias, core preamplifier and gain2 has
+  fingers of 10 um or less (ng), with junction areas for the fingered layout.
+
+Preamplifier Miller capacitance set the video bandwidth
+  With the bleed loads the gain of each stage rose to about 12, and the
+  Miller capacitance of the preamplifier pair put the DETP pole at 3.0 MHz and
+  the chain bandwidth at 2.2 MHz. Fix: a cmim from each input to the output
+  in phase with it cancels most of that capacitance in both stages, which
+  gives 4.6 to 5.8 MHz with no peaking.
+
+Chain gain spread over supply and temperature
+  The bleed loads raise the chain gain to 117 at typical, but it runs from 94
+  at 85 C to 157 at -40 C with 1.32 V. Each pair's output conductance is about
+  half its load conductance, and since both scale with the PTAT drain current
+  the stage gain falls as the current rises. The tails also carry 13 % more
+  current at 1.32 V than at 1.08 V, 5 % from the reference and the rest from
+  the tails' drain voltage, which follows DETP and so VDD. Longer pairs
+  (L = 4 um) lowered the output conductance by a quarter only. A cascoded
+  preamplifier kept its gain within 15 % but left its bleed with 20 mV at
+  slow_cold. Not fixed yet. The row stands in signoff/pending.
