@@ -37,27 +37,34 @@ op
 let supply_volts = @vdd[dc]
 let thermal = v(thermal)
 
-* a weak-inversion pair is saturated above 4 kT/q, a tail or bleed needs 0.15 V, a sink 0.1 V
+* a weak-inversion pair or cascode is saturated above 4 kT/q
+* a tail, bleed, mirror source or follower sink needs 0.15 V
 * the collector-base junction stays 0.25 V below the emitter junction, so its injection is under 1e-4 of IC at -40 C
 let iref_pin = supply_volts - 0.19 - v(iref)
 let junction = (v(iref) - 0.1) - 0.25 - (v(xdut.xcore.bdum) - v(detp))
 let preamp_tail = v(xdut.xcore.cs) - 0.15
-let preamp_pair = v(xdut.prep) - v(xdut.xcore.cs) - 4 * thermal
+let preamp_pair = v(xdut.xcore.n1p) - v(xdut.xcore.cs) - 4 * thermal
+let preamp_cascode = v(xdut.prep) - v(xdut.xcore.n1p) - 4 * thermal
 let preamp_bleed = supply_volts - v(xdut.prep) - 0.15
 let gain_tail = v(xdut.xgain.cs) - 0.15
 let gain_pair = v(xdut.xgain.outp) - v(xdut.xgain.cs) - 4 * thermal
-let gain_bleed = supply_volts - v(xdut.xgain.outp) - 0.15
-let follower_sink = v(voutp) - 0.1
-let margins = vector(9)
+let follower_sink = v(voutp) - 0.15
+let bias_mirror = v(xdut.xbias.x2) - v(xdut.xbias.src) - 4 * thermal
+let bias_source = supply_volts - v(xdut.xbias.y4) - 0.15
+let bias_cascode = v(xdut.xbias.y4) - v(xdut.xbias.g1c) - 4 * thermal
+let margins = vector(12)
 let margins[0] = iref_pin
 let margins[1] = junction
 let margins[2] = preamp_tail
 let margins[3] = preamp_pair
-let margins[4] = gain_tail
-let margins[5] = gain_pair
-let margins[6] = follower_sink
-let margins[7] = preamp_bleed
-let margins[8] = gain_bleed
+let margins[4] = preamp_cascode
+let margins[5] = preamp_bleed
+let margins[6] = gain_tail
+let margins[7] = gain_pair
+let margins[8] = follower_sink
+let margins[9] = bias_mirror
+let margins[10] = bias_source
+let margins[11] = bias_cascode
 let headroom = minimum(margins) * 1e3
 
 let detp_v = v(detp)
@@ -71,11 +78,14 @@ echo "iref_pin_v = $&iref_pin"
 echo "junction_v = $&junction"
 echo "preamp_tail_v = $&preamp_tail"
 echo "preamp_pair_v = $&preamp_pair"
+echo "preamp_cascode_v = $&preamp_cascode"
 echo "preamp_bleed_v = $&preamp_bleed"
 echo "gain_tail_v = $&gain_tail"
 echo "gain_pair_v = $&gain_pair"
-echo "gain_bleed_v = $&gain_bleed"
 echo "follower_sink_v = $&follower_sink"
+echo "bias_mirror_v = $&bias_mirror"
+echo "bias_source_v = $&bias_source"
+echo "bias_cascode_v = $&bias_cascode"
 echo "supply_ua = $&supply"
 echo "headroom = $&headroom"
 

@@ -1,5 +1,5 @@
 * detector pair, reference, loads and preamplifier
-.subckt core VDD VSS RFIN IREF DETP DETN PREP PREN VBN VBP
+.subckt core VDD VSS RFIN IREF DETP DETN PREP PREN VBN VBL
 
 * reference, four npn like each side so the mirror is 1:1
 * self-heating is off, 1.3 uW a device heats it by 0.01 K, and the thermal node stalled
@@ -40,33 +40,36 @@ xced edum VSS cap_cmim w=18.3u l=18.3u
 * loads, 30 kohm
 xrlp top DETP VSS rppd w=1u l=115u b=0
 xrln top DETN VSS rppd w=1u l=115u b=0
-* common-mode drop of 0.29 V, the preamp pair at fast_hot against its tail at slow_cold
-xrcm VDD top VSS rppd w=2u l=112u b=0
+* common-mode drop of 0.25 V, the preamp tail at slow_cold against its cascode at fast_hot
+xrcm VDD top VSS rppd w=2u l=99u b=0
 xctop top VSS cap_cmim w=26u l=26u
 * removes 35 GHz from the outputs, 10 MHz pole with the load
 xclp DETP VSS cap_cmim w=18.3u l=18.3u
 xcln DETN VSS cap_cmim w=18.3u l=18.3u
 
-* preamplifier pair, gm/id 25, l = 2 um for ro, 0.3 mV sigma
+* preamplifier pair, gm/id 25, l = 2 um, 0.3 mV sigma
 * fingers of 10 um or less, wider single fingers leave the fitted range of the models
-xma PREN DETP cs VSS sg13_lv_nmos w=75u l=2u ng=8 as=17.06p ad=14.25p ps=97.39u pd=78.04u
-xmb PREP DETN cs VSS sg13_lv_nmos w=75u l=2u ng=8 as=17.06p ad=14.25p ps=97.39u pd=78.04u
-* 22 uA tail, ten units of the bias diode, 0.6 of 2 iref at slow_cold
-xmt cs VBN VSS VSS sg13_lv_nmos w=20u l=10u ng=2 m=10 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xma n1n DETP cs VSS sg13_lv_nmos w=75u l=2u ng=8 as=17.06p ad=14.25p ps=97.39u pd=78.04u
+xmb n1p DETN cs VSS sg13_lv_nmos w=75u l=2u ng=8 as=17.06p ad=14.25p ps=97.39u pd=78.04u
+* 21 uA tail, ten units of the bias diode, 0.6 of 2 iref at slow_cold
+xmt cs VBN VSS VSS sg13_hv_nmos w=20u l=5u ng=2 m=10 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* bleeds
-* 5 uA of each 11 uA drain current comes from the bleed, so the load is 71 kohm at a 0.41 V drop
-* gm/id 12, the bleed noise adds under 20 % to the pair's
-xmbp PREP VBP VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xmbn PREN VBP VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xrpp VDD PREP VSS rppd w=1u l=276u b=0
-xrpn VDD PREN VSS rppd w=1u l=276u b=0
+* cascodes
+* The uncascoded pair's output conductance was half the load conductance and grew with its
+* ptat current, so the chain gain fell by a third from -40 to 85 C.
+* gates on top, 0.3 V above DETP, leave the pair 0.2 V of drain
+* w = 20 um lifts v_gs 20 mV above a full-width cascode, which its drain needs at fast_hot
+xmca PREN top n1n VSS sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmcb PREP top n1p VSS sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* neutralisation
-* 54 fF from each input to the in-phase output cancels most of the pair's miller capacitance,
-* which had set the DETP pole near 3 MHz
-xcnp DETP PREP cap_cmim w=6u l=6u
-xcnn DETN PREN cap_cmim w=6u l=6u
+* bleeds and loads
+* 8.7 uA of each 10.5 uA drain current comes from the bleed, so the 152 kohm load drops 0.28 V
+* and the stage gain is 32
+* gm/id 18, the bleeds add 60 % to the pair's noise power and 0.1 mV sigma at its input
+xmbp PREP VBL VDD VDD sg13_lv_pmos w=66u l=2u ng=8 as=15.02p ad=12.54p ps=86.14u pd=69.04u
+xmbn PREN VBL VDD VDD sg13_lv_pmos w=66u l=2u ng=8 as=15.02p ad=12.54p ps=86.14u pd=69.04u
+xrpp VDD PREP VSS rppd w=1u l=590u b=0
+xrpn VDD PREN VSS rppd w=1u l=590u b=0
 
 * wire loads
 xw1 DETP VSS cparasitic c=15f
@@ -75,4 +78,6 @@ xw3 PREP VSS cparasitic c=10f
 xw4 PREN VSS cparasitic c=10f
 xw5 brf VSS cparasitic c=3f
 xw6 cs VSS cparasitic c=5f
+xw7 n1p VSS cparasitic c=3f
+xw8 n1n VSS cparasitic c=3f
 .ends core
