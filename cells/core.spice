@@ -40,7 +40,7 @@ xced edum VSS cap_cmim w=18.3u l=18.3u
 * loads, 30 kohm
 xrlp top DETP VSS rppd w=1u l=115u b=0
 xrln top DETN VSS rppd w=1u l=115u b=0
-* common-mode drop of 0.25 V, the preamp tail at slow_cold against its cascode at fast_hot
+* common-mode drop of 0.26 V, the preamp tail at slow_cold against its cascode at fast_hot
 xrcm VDD top VSS rppd w=2u l=99u b=0
 xctop top VSS cap_cmim w=26u l=26u
 * removes 35 GHz from the outputs, 10 MHz pole with the load

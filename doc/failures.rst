@@ -149,4 +149,59 @@ Chain gain spread over supply and temperature
   the tails' drain voltage, which follows DETP and so VDD. Longer pairs
   (L = 4 um) lowered the output conductance by a quarter only. A cascoded
   preamplifier kept its gain within 15 % but left its bleed with 20 mV at
-  slow_cold. Not fixed yet. The row stands in signoff/pending.
+  slow_cold. Fix: a cascoded preamplifier that carries most of the gain,
+  thick-oxide tail units, a cascoded bias core and bleeds fed from a tail unit,
+  as the entries below describe. The gain now runs from 110 to 134.
+
+Thin-oxide tails followed the supply
+  A sg13_lv_nmos tail unit of 20/10 um carried 10 % more current at 0.6 V of
+  drain than at 0.3 V, because its halo implants keep the output conductance
+  high even at L = 10 um. The tails' drains follow DETP and the gain2 inputs,
+  so both follow VDD, while the reference diode sits at its own V_GS. A
+  sg13_hv_nmos unit of 20/5 um gains 1.5 % over the same range and is 3 % short
+  at 0.15 V. Fix: the tail reference, every tail and every follower sink are
+  thick-oxide units.
+
+Bias core current followed the supply
+  The drains of xm2 and xm4 in the constant-gm core follow VDD, and the core
+  current rose by 7 % from 1.08 to 1.32 V. Fix: an NMOS cascode on xm2 from a
+  diode stacked on xm1, and a PMOS cascode on xm4 whose gate is a diode fed by
+  a copy of xm1. The core now moves by 1 %.
+
+Cascoded bias core lost its PTAT slope
+  The first NMOS cascode used the same 10/1 um device for the diode and the
+  cascode, which held the drain of xm2 at the V_GS of xm1. That is only 0.1 V
+  at 85 C, so xm2 left saturation, the core current rose by 1.39 times from
+  -40 to 85 C instead of 1.53 and the stage gains fell by 8 and 14 %.
+  Fix: a 2/2 um diode over a 20/1 um cascode, which gives xm2 0.2 V of drain
+  at 85 C. The cascoded core also lost the 20 % of current that
+  drain-induced barrier lowering had added to xm2, so rb was shortened to
+  115 um to keep 2.1 uA and the trim unit current.
+
+Bleeds at the edge of saturation
+  The bleeds, mirrored from xm3 at gm/ID 12, had 0.16 to 0.19 V at slow_cold
+  and their output conductance was a fifth of the load's, so the preamplifier
+  gain rose by 6 % from 1.08 to 1.32 V. Their current also came from the PMOS
+  mirror while the tails came from the thick-oxide units, and the 1.8 uA left
+  in each load is a small difference of the two. Fix: each bleed mirrors a
+  gm/ID 18 diode fed by one tail unit, which keeps the bleed saturated and its
+  current in a fixed ratio to the tail.
+
+Preamplifier cascode out of saturation at fast_hot
+  With 30 um cascodes the cascode drain had 4 kT/q less 5 to 10 mV at 85 C at
+  fast_hot, and the stage gain fell by 8 %. Fix: 20 um cascodes, whose V_GS is
+  20 mV higher, and 35 mV more drop in the common-mode resistor above the
+  detector loads.
+
+Thick-oxide followers
+  NMOS followers of sg13_hv_nmos put VOUT at 0.13 V at slow_cold, where their
+  sinks left saturation and the follower gain fell to 0.71. Fix: sg13_lv_nmos
+  followers of 1/1 um, which hold VOUT at 0.26 to 0.65 V.
+
+Preamplifier output pole after the cascode
+  With the preamplifier cascoded, its neutralisation capacitors would have
+  fed a large negative capacitance to DETP and were removed. Its 150 kOhm
+  loads and the 40/2 um gain2 pair then put the PREP pole near 3.5 MHz, and
+  with 0.5/1 um followers at 5 uA into 1 pF the chain bandwidth was 2.3 MHz.
+  Fix: a 20/1 um gain2 pair with 15 fF neutralisation and 8.4 uA followers,
+  which give 3.1 to 3.3 MHz with no peaking.
