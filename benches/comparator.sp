@@ -1,7 +1,7 @@
 comparator block bench
 
 * common mode follows the chain output over the corners
-.param cm = {0.3 + 0.8*(vdd - 1.2)}
+.param cm = {0.44 + 0.7*(vdd - 1.2)}
 
 * the first run ramps the input to find the trip point, the second runs trials around it
 .param search = 1

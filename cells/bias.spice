@@ -33,8 +33,9 @@ xm13 VBL VBN VSS VSS sg13_hv_nmos w=20u l=5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=2
 * gm/id 18 as the bleeds, which then stay saturated at their 0.2 V minimum drop
 xm14 VBL VBL VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
-* trim unit reference, 305 nA into the dac at 27 C
-xm7 ITRIM VBP VDD VDD sg13_lv_pmos w=0.984u l=2u as=0.33p ad=0.33p ps=2.65u pd=2.65u
+* trim unit reference, 283 nA into the dac at 27 C, so the trim range at slow_cold is 21 mV,
+* 4.3 sigma of offset with 7 % left for the mirror's own mismatch
+xm7 ITRIM VBP VDD VDD sg13_lv_pmos w=0.915u l=2u as=0.31p ad=0.31p ps=2.51u pd=2.51u
 
 * start-up
 * the pull-up is a few tens of nA, so xm9 holds kick low once the core runs
