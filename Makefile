@@ -2,9 +2,9 @@ CORNER ?= typical
 SAMPLES ?= 0
 CONFIG := signoff/channel.toml
 
-.PHONY: all rtl logic gmid channel check test signoff op trimdac comparator powerup model-test clean
+.PHONY: all rtl layout picture logic gmid channel check test signoff op trimdac comparator powerup model-test clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/sar_cosim.so
 
@@ -16,6 +16,14 @@ build/rtl/sar_cosim.so: rtl/sar.sv rtl/sar_cosim.sv
 	cd build/rtl/verilate && ngspice vlnggen sar_cosim.sv sar.sv > vlnggen.log 2>&1
 	test -s build/rtl/verilate/.so
 	cp build/rtl/verilate/.so $@
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py layout/pcell.py
+	python3 layout/core.py
+
+picture: build/layout/core.gds
+	klayout -zz -r layout/picture.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
 
 logic:
 	bash rtl/tb/run_logic.sh build/logic
@@ -43,8 +51,9 @@ powerup: rtl
 model-test:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 check: rtl model-test signoff
 

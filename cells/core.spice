@@ -55,12 +55,4 @@ xmt cs VBN VSS VSS sg13_lv_nmos w=20u l=10u m=8 as=6.8p ad=6.8p ps=40.68u pd=40.
 * 44 kohm, 0.44 V drop at 10 uA
 xrpp VDD PREP VSS rppd w=1u l=171u b=0
 xrpn VDD PREN VSS rppd w=1u l=171u b=0
-
-* wire loads
-xw1 DETP VSS cparasitic c=15f
-xw2 DETN VSS cparasitic c=15f
-xw3 PREP VSS cparasitic c=10f
-xw4 PREN VSS cparasitic c=10f
-xw5 brf VSS cparasitic c=3f
-xw6 cs VSS cparasitic c=5f
 .ends core

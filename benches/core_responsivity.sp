@@ -1,0 +1,14 @@
+* responsivity at 35 GHz and -40 dBm, with the core drawn and the other blocks as schematics
+.include cells/bias.spice
+.include cells/gain2.spice
+.include cells/trimdac.spice
+.include cells/comparator.spice
+.control
+set rf_start = 45e-9
+set rf_window = 15e-9
+.endc
+.include benches/rf.inc
+.control
+echo "rv = $rv"
+.endc
+.end
