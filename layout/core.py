@@ -23,8 +23,8 @@ PREAMP = {
 }
 
 # detector loads and common-mode resistor, drawn as series segments
-LOAD = {"w": 1.0, "l": 57.5, "segments": 2}
-COMMON = {"w": 2.0, "l": 63.5, "segments": 2}
+LOAD = {"w": 1.0, "l": 28.75, "segments": 4}
+COMMON = {"w": 2.0, "l": 31.75, "segments": 4}
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -360,30 +360,31 @@ def draw():
     d.cap_top(bypass, 17.0, -8.0)
     bypass_ground = d.cap_bottom(bypass, 35.0, -15.0)
 
-    # degeneration and base feeds below the array, reference in the middle
+    # degeneration in two segments a resistor, interdigitated about the base feeds; both ends of
+    # each degeneration resistor are at the top, next to its emitter spine and the ground bus
     y_top = -21.0
-    rer2 = d.resistor(-6.5, y_top - 37.5, 1.0, 37.5, "VSS", "erf")
-    rbr = d.resistor(-3.25, y_top - 9.5, 0.5, 9.5, "brf", "IREF")
-    rer = d.resistor(-0.5, y_top - 37.5, 1.0, 37.5, "VSS", "eref")
-    rbd = d.resistor(2.75, y_top - 9.5, 0.5, 9.5, "bdum", "IREF")
-    red = d.resistor(5.5, y_top - 37.5, 1.0, 37.5, "VSS", "edum")
-    d.bus("eref", -16.0, [rer[1]], reach=[spines["eref"]])
-    d.bus("erf", -17.0, [rer2[1]], reach=[spines["erf"]])
-    d.bus("edum", -17.0, [red[1]], reach=[spines["edum"]])
+    rbr = d.resistor(-4.75, y_top - 9.5, 0.5, 9.5, "brf", "IREF")
+    rbd = d.resistor(4.25, y_top - 9.5, 0.5, 9.5, "bdum", "IREF")
+    segment = 37.5 / 2
+    y_link = y_top - segment - 1.0
+    rer2 = d.chain([-10.5, 10.5], y_top, 1.0, segment, "erf", "VSS", True, [y_link])
+    red = d.chain([7.5, -7.5], y_top, 1.0, segment, "edum", "VSS", True, [y_link - 0.7])
+    rer = d.chain([-1.5, 1.5], y_top, 1.0, segment, "eref", "VSS", True, [y_link - 1.4])
+    d.bus("eref", -16.0, [rer["eref"]], reach=[spines["eref"]])
+    d.bus("erf", -17.0, [rer2["erf"]], reach=[spines["erf"]])
+    d.bus("edum", -17.0, [red["edum"]], reach=[spines["edum"]])
     d.bus("IREF", -18.0, [rbr[1], rbd[1]], reach=[spines["IREF"]])
     d.bus("brf", -32.0, [rbr[0]], reach=[spines["brf"]])
     d.bus("bdum", -32.0, [rbd[0]], reach=[spines["bdum"]])
 
-    # emitter bypass capacitors
-    emitter_rf = d.cap(-27.15, -41.0, 18.3, "erf", "VSS")
-    emitter_dummy = d.cap(8.85, -41.0, 18.3, "edum", "VSS")
+    # emitter bypass capacitors, their ground plates joined to the rail and to the dummy bypass
+    emitter_rf = d.cap(-32.15, -41.0, 18.3, "erf", "VSS")
+    emitter_dummy = d.cap(13.85, -41.0, 18.3, "edum", "VSS")
     d.cap_top(emitter_rf, -18.0, -19.3)
     d.cap_top(emitter_dummy, 18.0, -19.3)
-    ground_rf = d.cap_bottom(emitter_rf, -18.0, -43.0)
-    ground_dummy = d.cap_bottom(emitter_dummy, 18.0, -43.0)
+    d.cap_bottom(emitter_rf, -40.0, -30.0)
+    d.rect("m5", 29.69, -22.5, 30.31, -13.2, "VSS")
 
-    d.spine("DETN", spines["DETN"], -5.7, 137.7)
-    d.spine("DETP", spines["DETP"], -4.8, 137.0)
     d.spine("brf", spines["brf"], -32.0, 6.1)
     d.spine("bdum", spines["bdum"], -32.0, 5.2)
     d.spine("erf", spines["erf"], -19.3, 10.45)
@@ -391,14 +392,11 @@ def draw():
     d.spine("eref", spines["eref"], -16.0, 0.0)
     d.spine("IREF", spines["IREF"], -18.0, 4.3)
     d.label("m4", spines["IREF"], 2.0, "IREF")
-    d.label("m4", spines["DETN"], 30.0, "DETN")
-    d.label("m4", spines["DETP"], 30.0, "DETP")
 
-    # ground at the bottom: degeneration ends, capacitor plates, substrate taps
-    y_ground = -60.0
-    taps = [d.tap(x, -62.0, "VSS") for x in (-30.0, -12.0, 12.0, 30.0)]
-    d.bus("VSS", y_ground, [rer2[0], rer[0], red[0], ground_rf, ground_dummy, bypass_ground] + taps,
-          reach=[-40.0])
+    # ground bus above the degeneration, substrate ties below it
+    y_ground = -19.6
+    ties = [d.tap(x, y_link - 2.4, "VSS") for x in (-13.0, 13.0)]
+    d.bus("VSS", y_ground, [rer2["VSS"], red["VSS"], rer["VSS"], bypass_ground] + ties, reach=[-40.0])
     d.label("m3", -38.0, y_ground, "VSS")
 
     # output capacitors and the common-mode bypass above the array
@@ -411,32 +409,39 @@ def draw():
     d.rect("m5", -40.3, 18.6, 36.75, 19.4, "VSS")
     d.via(-40.0, 19.0, "m4", "m5", "VSS")
 
-    # loads and common-mode resistor, common centroid about x = 0, tops aligned
-    y_res = 118.0
-    load_p = d.chain([-10.0, 10.0], y_res, LOAD["w"], LOAD["l"], "DETP", "top", False, [119.0])
-    load_n = d.chain([-6.5, 6.5], y_res, LOAD["w"], LOAD["l"], "DETN", "top", False, [119.7])
-    common = d.chain([-2.5, 2.5], y_res, COMMON["w"], COMMON["l"], "top", "VDD", False, [120.4])
-    d.bus("top", 48.1, [load_p["top"], load_n["top"], common["top"], top_tap])
-    d.bus("DETP", 48.8, [load_p["DETP"]], reach=[spines["DETP"]])
-    d.bus("DETN", 49.5, [load_n["DETN"]], reach=[spines["DETN"]])
-
-    # preamplifier loads, segments in common centroid about x = 0
+    # resistor bank, every pair in common centroid about x = 0 and tops aligned; the detector
+    # output spines pass between the load segments at x = -16 and 16
     load = PREAMP["load"]
     nets = PREAMP["nets"]
     load_supply, tail_supply, tail_gate = nets["load_supply"], nets["tail_supply"], nets["tail_gate"]
-    rails = {"VDD": 29.0, "VSS": -40.0}
-    if load["segments"] != 4:
-        raise SystemExit("the preamplifier load placement is written for four segments")
-    p_order = [-26.0, -17.0, 17.0, 26.0]
-    n_order = [-23.0, -20.0, 20.0, 23.0]
-    # the supply end of each chain lands on the side of its rail
+    rails = {"VDD": 37.0, "VSS": -40.0}
+    if LOAD["segments"] != 4 or COMMON["segments"] != 4 or load["segments"] != 4:
+        raise SystemExit("the resistor bank placement is written for four segments a resistor")
+    y_a = 48.1
+    y_res = y_a + 4.2 + max(LOAD["l"], COMMON["l"], load["l"])
+    y_b = y_res + 1.0
+    load_p = d.chain([22.0, 10.0, -10.0, -22.0], y_res, LOAD["w"], LOAD["l"], "DETP", "top", False,
+                     [y_b, y_a + 0.7, y_b])
+    load_n = d.chain([-19.0, -13.0, 13.0, 19.0], y_res, LOAD["w"], LOAD["l"], "DETN", "top", False,
+                     [y_b + 0.7, y_a + 1.4, y_b + 0.7])
+    common = d.chain([-6.5, -2.5, 2.5, 6.5], y_res, COMMON["w"], COMMON["l"], "top", "VDD", False,
+                     [y_b, y_a + 2.1, y_b])
+    d.bus("top", y_a, [load_p["top"], load_n["top"], common["top"], top_tap])
+    d.bus("DETP", y_a + 0.7, [load_p["DETP"]], reach=[spines["DETP"]])
+    d.bus("DETN", y_a + 0.7, [load_n["DETN"]], reach=[spines["DETN"]])
+    d.bus("VDD", y_a + 2.8, [common["VDD"]], reach=[rails["VDD"]])
+
+    # preamplifier loads outside them; the supply end of each chain lands on the side of its rail
+    p_order = [-25.0, -34.0, 34.0, 25.0]
+    n_order = [-28.0, -31.0, 31.0, 28.0]
     if rails[load_supply] < 0:
         p_order, n_order = p_order[::-1], n_order[::-1]
-    pre_p = d.chain(p_order, y_res, load["w"], load["l"], "PREP", load_supply, True, [48.1, 121.1, 48.1])
-    pre_n = d.chain(n_order, y_res, load["w"], load["l"], "PREN", load_supply, True, [48.8, 121.8, 48.8])
-    d.bus("VDD", 50.2, [common["VDD"]], reach=[rails["VDD"]])
-    d.bus(load_supply, 119.0, [pre_p[load_supply], pre_n[load_supply]], reach=[rails[load_supply]])
-    d.label("m4", rails["VDD"], 80.0, "VDD")
+    pre_p = d.chain(p_order, y_res, load["w"], load["l"], "PREP", load_supply, True,
+                    [y_a, y_b + 1.4, y_a])
+    pre_n = d.chain(n_order, y_res, load["w"], load["l"], "PREN", load_supply, True,
+                    [y_a + 0.7, y_b + 2.1, y_a + 0.7])
+    d.bus(load_supply, y_b + 0.7, [pre_p[load_supply], pre_n[load_supply]], reach=[rails[load_supply]])
+    d.label("m4", rails["VDD"], y_a + 10.0, "VDD")
 
     # preamplifier pair as a cross-quad between dummies
     pair = PREAMP["pair"]
@@ -448,7 +453,7 @@ def draw():
     x_right = 0.5
     x_dummy_left = x_left - 1.0 - dummy_width
     x_dummy_right = x_right + pair_width + 1.0
-    y_lower = 126.2
+    y_lower = y_b + 7.2
     y_upper = y_lower + finger + 4.83
     pins = {}
     x_taps = []
@@ -484,10 +489,11 @@ def draw():
         return pins[name][0]["gates"][index]
 
     x_pren, x_prep, x_cs = 18.0, -18.0, 19.0
-    d.bus("PREP", 122.5, [pre_p["PREP"], pin("b2", "drain", gate_x("b2", 2))], reach=[x_prep])
-    d.bus("PREN", 123.2, [pre_n["PREN"], pin("a2", "drain", gate_x("a2", 1))], reach=[x_pren])
-    d.bus("DETN", 123.9, [pin("b2", "gate", gate_x("b2", 0))], reach=[spines["DETN"]])
-    d.bus("DETP", 124.6, [pin("a2", "gate", gate_x("a2", 3))], reach=[spines["DETP"]])
+    y_pre = y_b + 3.5
+    d.bus("PREP", y_pre, [pre_p["PREP"], pin("b2", "drain", gate_x("b2", 2))], reach=[x_prep])
+    d.bus("PREN", y_pre + 0.7, [pre_n["PREN"], pin("a2", "drain", gate_x("a2", 1))], reach=[x_pren])
+    d.bus("DETN", y_pre + 1.4, [pin("b2", "gate", gate_x("b2", 0))], reach=[spines["DETN"]])
+    d.bus("DETP", y_pre + 2.1, [pin("a2", "gate", gate_x("a2", 3))], reach=[spines["DETP"]])
 
     y_c = y_lower + finger + 0.7
     d.bus("cs", y_c, [pin("b2", "source", gate_x("b2", 1)), pin("a2", "source", gate_x("a2", 2))],
@@ -496,10 +502,14 @@ def draw():
     d.bus("DETN", y_c + 1.4, [pin("b1", "gate", gate_x("b1", 3))], reach=[spines["DETN"]])
     d.bus("PREN", y_c + 2.1, [pin("a1", "drain", gate_x("a1", 2))], reach=[x_pren])
     d.bus("PREP", y_c + 2.8, [pin("b1", "drain", gate_x("b1", 1))], reach=[x_prep])
-    d.spine("PREP", x_prep, 122.5, y_c + 2.8)
-    d.spine("PREN", x_pren, 123.2, y_c + 2.1)
-    d.label("m4", x_prep, 130.0, "PREP")
-    d.label("m4", x_pren, 130.0, "PREN")
+    d.spine("PREP", x_prep, y_pre, y_c + 2.8)
+    d.spine("PREN", x_pren, y_pre + 0.7, y_c + 2.1)
+    d.spine("DETN", spines["DETN"], -5.7, y_c + 1.4)
+    d.spine("DETP", spines["DETP"], -4.8, y_c + 0.7)
+    d.label("m4", x_prep, y_lower + 4.0, "PREP")
+    d.label("m4", x_pren, y_lower + 4.0, "PREN")
+    d.label("m4", spines["DETN"], 30.0, "DETN")
+    d.label("m4", spines["DETP"], 30.0, "DETP")
 
     # tail row above the pair
     tail = PREAMP["tail"]
@@ -537,11 +547,11 @@ def draw():
         d.rect("nwell", x_tail0 - 0.31, y_tail - 2.3, -x_tail0 + 0.31, y_e + 2.4)
 
     # supply rails up the sides
-    rail_top = {"VDD": 119.0 if load_supply == "VDD" else 50.2, "VSS": 19.0}
-    rail_top[load_supply] = max(rail_top[load_supply], 119.0)
+    rail_top = {"VDD": y_a + 2.8, "VSS": 19.0}
+    rail_top[load_supply] = max(rail_top[load_supply], y_b + 0.7)
     rail_top[tail_supply] = max(rail_top[tail_supply], y_e)
-    d.spine("VDD", rails["VDD"], 50.2, rail_top["VDD"])
-    d.spine("VSS", rails["VSS"], y_ground, rail_top["VSS"])
+    d.spine("VDD", rails["VDD"], y_a + 2.8, rail_top["VDD"])
+    d.spine("VSS", rails["VSS"], -30.0, rail_top["VSS"])
 
     return d
 

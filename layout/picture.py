@@ -31,4 +31,6 @@ for (layer, datatype), (color, name) in LAYERS.items():
     node.transparent = True
     view.insert_layer(view.end_layers(), node)
 view.zoom_fit()
-view.save_image(png, 480, 1160)
+box = view.cellview(index).cell.dbbox()
+width = 480
+view.save_image(png, width, int(width * box.height() / box.width()))
