@@ -363,8 +363,8 @@ def draw():
     # degeneration in two segments a resistor, interdigitated about the base feeds; both ends of
     # each degeneration resistor are at the top, next to its emitter spine and the ground bus
     y_top = -21.0
-    rbr = d.resistor(-4.75, y_top - 9.5, 0.5, 9.5, "brf", "IREF")
-    rbd = d.resistor(4.25, y_top - 9.5, 0.5, 9.5, "bdum", "IREF")
+    rbr = d.resistor(-4.75, y_top - 9.5, 0.5, 9.5, "IREF", "brf")
+    rbd = d.resistor(4.25, y_top - 9.5, 0.5, 9.5, "IREF", "bdum")
     segment = 37.5 / 2
     y_link = y_top - segment - 1.0
     rer2 = d.chain([-10.5, 10.5], y_top, 1.0, segment, "erf", "VSS", True, [y_link])
@@ -373,9 +373,10 @@ def draw():
     d.bus("eref", -16.0, [rer["eref"]], reach=[spines["eref"]])
     d.bus("erf", -17.0, [rer2["erf"]], reach=[spines["erf"]])
     d.bus("edum", -17.0, [red["edum"]], reach=[spines["edum"]])
-    d.bus("IREF", -18.0, [rbr[1], rbd[1]], reach=[spines["IREF"]])
-    d.bus("brf", -32.0, [rbr[0]], reach=[spines["brf"]])
-    d.bus("bdum", -32.0, [rbd[0]], reach=[spines["bdum"]])
+    # the base ends face the array, so that the rf base node stays short
+    d.bus("brf", -18.0, [rbr[1]], reach=[spines["brf"]])
+    d.bus("bdum", -18.0, [rbd[1]], reach=[spines["bdum"]])
+    d.bus("IREF", -32.0, [rbr[0], rbd[0]], reach=[spines["IREF"]])
 
     # emitter bypass capacitors, their ground plates joined to the rail and to the dummy bypass
     emitter_rf = d.cap(-32.15, -41.0, 18.3, "erf", "VSS")
@@ -385,12 +386,12 @@ def draw():
     d.cap_bottom(emitter_rf, -40.0, -30.0)
     d.rect("m5", 29.69, -22.5, 30.31, -13.2, "VSS")
 
-    d.spine("brf", spines["brf"], -32.0, 6.1)
-    d.spine("bdum", spines["bdum"], -32.0, 5.2)
+    d.spine("brf", spines["brf"], -18.0, 6.1)
+    d.spine("bdum", spines["bdum"], -18.0, 5.2)
     d.spine("erf", spines["erf"], -19.3, 10.45)
     d.spine("edum", spines["edum"], -19.3, 9.55)
     d.spine("eref", spines["eref"], -16.0, 0.0)
-    d.spine("IREF", spines["IREF"], -18.0, 4.3)
+    d.spine("IREF", spines["IREF"], -32.0, 4.3)
     d.label("m4", spines["IREF"], 2.0, "IREF")
 
     # ground bus above the degeneration, substrate ties below it
