@@ -123,3 +123,32 @@ Decision noise estimate at a stale bandwidth
   the video bandwidth before the preamplifier and gain2 pairs were made
   smaller, so its fast-filter decision noise read 0.74 step at typical instead
   of 0.97. Fix: the bench uses the 2.9 MHz of the present chain.
+
+Match detuned by the drawn input
+  The extracted core has about 30 fF at RFIN at 35 GHz, where the schematic
+  with its 3 fF wire estimate at brf has 19 fF. Most of the difference is the
+  brf wiring in the npn array and its spine, which couples to the substrate and
+  to erf and bdum, both grounded at 35 GHz by their bypass capacitors. With the
+  match tuned on the schematic, a small-signal estimate put 2 % of the
+  available power into the core instead of 67 %. Fix: the base feeds were
+  turned so that their brf ends face the array, which took brf from 9.4 to
+  7.3 fF to ground, and the core's responsivity deck adds a 1.9 nH coil beside
+  the match's shunt coil, which brings the estimate back to 72 %.
+
+Latch-up distance in a pmos tail
+  A pmos variant of the preamplifier, drawn to test the script's table, had
+  well ties only above its 20 um tail fingers, and the kit's rule LU.a (P+
+  active at most 20 um from an n-well tie) failed. Fix: a pmos tail also gets
+  one tie below each device, and its well keeps 1.8 um of p-well from the
+  pair's well.
+
+Buried layer of close well ties
+  Two ntap1 ties a tail device, 2.3 um apart, broke the nBuLay space rule
+  NBL.b, because each ntap1 carries a 1.48 um nBuLay square. Fix: one tie a
+  device, placed away from the device's pins.
+
+Notch between two tie stacks
+  Via stacks of two ground ties 0.59 um apart left a Metal3 and Metal4 notch
+  on one net, which the script's own check did not see because it compared
+  only different nets. Fix: the ties above and below the tail share their
+  x positions, and the check now also reports gaps inside a net.
