@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Draws the detector core (cells/core.spice) into build/layout/core.gds."""
-
 import os
 import subprocess
 import sys
@@ -131,7 +129,7 @@ class Drawing:
             path.parent.mkdir(parents=True, exist_ok=True)
             values = " ".join(f"{key}={value}" for key, value in params.items())
             environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
-            # one PCell a klayout run, because the kit's PCells leak state between calls
+            # one klayout run a PCell
             subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "pcell.py"),
                             "-rd", f"device={device}", "-rd", f"name={name}",
                             "-rd", f"out={path}", "-rd", f"params={values}"],

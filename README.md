@@ -59,17 +59,18 @@ The chain gain is about 53 at typical (47 at fast_hot, 56 at slow_cold), less th
 Two commands set up and check a fresh machine of this project's kind (with ngspice, Icarus, Verilator, the IHP SG13G2 kit and `signoff` on the path):
 
     make channel        # the whole channel at typical: calibration, held code and offset, 35 GHz burst
-    bash .ci/run        # the tests: logic and measurement tests, then signoff run on signoff/channel.toml
+    bash .ci/run        # the tests: logic, measurement and layout-check tests, then signoff run on signoff/channel.toml and signoff/core.toml
 
 `signoff` is a required tool. It is the project's sign-off command and is installed on every machine of this kind. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints.
 
-Other targets: `make op CORNER=slow_cold` prints the headroom of every chain node, `make trimdac SAMPLES=20` the trim DAC's steps and mid-scale transition, `make comparator` the comparator's offset, decision time and filter, `make logic` the search logic's benches, and `make gmid` regenerates the gm/ID tables in model/.
+Other targets: `make op CORNER=slow_cold` prints the headroom of every chain node, `make trimdac SAMPLES=20` the trim DAC's steps and mid-scale transition, `make comparator` the comparator's offset, decision time and filter, `make logic` the search logic's benches, and `make gmid` regenerates the gm/ID tables in model/. `make layout` draws the core into build/layout/core.gds (gdstk from PyPI, KLayout for the kit's PCells), and `signoff run signoff/core.toml` checks it with DRC, LVS and its extracted responsivity. doc/layout.rst describes the drawing.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and channel.spice, which wires them |
+| layout/ | the gdstk script that draws the core, its PCell generator and its picture generator |
 | rtl/ | the search logic in SystemVerilog, its co-simulation wrapper and its benches |
 | benches/ | ngspice decks, one a figure of the specification, and the block benches |
 | model/ | gm/ID tables and their generator |
