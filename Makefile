@@ -17,10 +17,14 @@ build/rtl/sar_cosim.so: rtl/sar.sv rtl/sar_cosim.sv
 	test -s build/rtl/verilate/.so
 	cp build/rtl/verilate/.so $@
 
-layout: build/layout/core.gds
+layout: build/layout/core_extracted.spice
 
 build/layout/core.gds: layout/core.py layout/pcell.py
 	python3 layout/core.py
+
+build/layout/core_extracted.spice: build/layout/core.gds cells/core.spice layout/thermal.py
+	signoff extract signoff/core.toml core
+	python3 layout/thermal.py build/extracted/core.spice $@
 
 picture: build/layout/core.gds
 	klayout -zz -r layout/picture.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
