@@ -152,3 +152,23 @@ Notch between two tie stacks
   on one net, which the script's own check did not see because it compared
   only different nets. Fix: the ties above and below the tail share their
   x positions, and the check now also reports gaps inside a net.
+
+Responsivity runs of the drawn core timed out
+  The first runs of the core's responsivity deck, with the channel benches'
+  90 ns of 35 GHz transient at a 0.5 ps step, were stopped by signoff's 30
+  minute limit at every corner. Short runs measured about 31 s of CPU a
+  nanosecond with the drawn core and 26 s with the schematic core, so a full
+  run takes about 47 minutes. Fix: the deck uses the noise bench's windows
+  (30 ns, then three of 10 ns), and its bench may take 60 minutes.
+
+Coil loop in the retuned match
+  The retuning coil was first placed straight beside the match's shunt coil.
+  The two coils formed a loop at dc, so the operating point was singular at
+  the shunt coil's branch and went on only through ngspice's transient
+  fallback. Fix: 0.1 Ohm in series with the retuning coil.
+
+Self-heating back on after extraction
+  Magic's netlist of the core carries only nx for each npn13G2, so the
+  schematic's selft=0 was lost and the thermal node returned NaN in the
+  operating point again. Fix: layout/thermal.py turns self-heating off in the
+  extracted netlist, and signoff/core.toml signs off on that netlist.

@@ -132,13 +132,29 @@ and passed DRC and LVS. It is not part of the project.
 Building and checks
 -------------------
 
-``make layout`` builds build/layout/core.gds, and ``make picture`` renders
-doc/core_layout.png from it. ``signoff run signoff/core.toml`` checks the
-block in its own analog configuration: DRC in the kit's KLayout deck, LVS
-against cells/core.spice, extraction, and the responsivity row with the
-extracted core inside the channel, whose other blocks stay schematic
-(benches/core_responsivity.sp). The core's schematic carries no estimated
-wire loads, because the extraction supplies them.
+``make layout`` builds build/layout/core.gds and the netlist that the
+simulations use, and ``make picture`` renders doc/core_layout.png from the
+GDS. The netlist is Magic's extraction from ``signoff extract`` with
+self-heating turned off in every npn13G2 by layout/thermal.py, because the
+extraction drops the schematic's ``selft=0`` and the thermal node then
+returns NaN in the operating point. signoff checks that this netlist matches
+the schematic and holds Magic's capacitance.
+
+``signoff run signoff/core.toml`` checks the block in its own analog
+configuration: DRC in the kit's KLayout deck, LVS against cells/core.spice,
+extraction, and the responsivity row with the extracted core inside the
+channel, whose other blocks stay schematic (benches/core_responsivity.sp). The
+core's schematic carries no estimated wire loads, because the extraction
+supplies them.
+
+The drawn core has about 11 fF more at RFIN than the schematic with its wire
+estimate, mostly the brf wiring. The bench's match, tuned on the schematic,
+would then pass only about 2 % of the available power. The core's
+responsivity deck therefore adds a 1.9 nH coil, with 0.1 Ohm in series, beside
+the match's shunt coil, which restores a small-signal estimate of 72 %
+against 67 % for the schematic. The deck uses the noise bench's settling
+windows (60 ns of 35 GHz transient), because the whole channel with the
+drawn core takes about 30 s of CPU a nanosecond at the 0.5 ps step.
 
 The planted fault tests/faults/npn_pattern_typo.patch draws one RF device of
 the bottom row as a dummy, which LVS must refuse.
