@@ -29,7 +29,7 @@ The block is 92.7 um wide and 196.4 um tall. From the bottom up it contains:
 The RF side (DETN, brf, erf) is drawn on the left and the dummy side (DETP,
 bdum, edum) mirrors it on the right. RFIN enters on TopMetal1 at the left edge
 and reaches the top plate of the coupling capacitor directly. The bottom plate
-joins the brf spine on Metal5, about 4 um from the array.
+joins the brf spine on Metal5 4.4 um away, beside the array.
 
 The npn array is three rows of four devices, in common centroid for all three
 groups:
