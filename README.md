@@ -34,7 +34,7 @@ RST_N must stay low for at least 100 us after VDD and IREF are valid, because th
 
 ## Results
 
-Figures from `bash .ci/run` (`signoff run signoff/channel.toml`) on a clean clone at commit 286a0c8, 2026-12-19, whose last line was SIGNOFF OPEN: everything that failed stands in signoff/pending. Every figure comes from the schematic: the core is not drawn yet, and the Python model is not built yet.
+Figures from `bash .ci/run` (`signoff run signoff/channel.toml`) on a clean clone at commit 286a0c8, 2026-12-19, whose last line was SIGNOFF OPEN: everything that failed stands in signoff/pending. Every figure of that run comes from the schematic, and the Python model is not built yet.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -51,6 +51,8 @@ Figures from `bash .ci/run` (`signoff run signoff/channel.toml`) on a clean clon
 | Smallest headroom margin (mV, project row) | at least 0 | 87.2 | 2.9 | 28.3 |
 | Trim DAC mid-scale transition, sigma of 20 samples (steps, project row) | at most 0.15 | 0.149 | | |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
+
+The drawn core's own configuration passed whole (`signoff run signoff/core.toml -j 2` in a working tree at commit 6849bb2, last line SIGNOFF PASS): zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the responsivity row on the extracted core inside the schematic channel at 3.91 MV/W (typical), 1.62 (slow_cold) and 1.05 (fast_hot), against at least 0.3. That deck retunes the bench's match for the drawn input (doc/layout.rst). The channel configuration still simulates the core's schematic.
 
 The chain gain is about 53 at typical (47 at fast_hot, 56 at slow_cold), less than the plan's 125: with resistive loads from VDD, more gain would take the preamplifier pair out of saturation at fast_hot. The responsivity, noise and offset limits hold at this gain. Rows not met yet, and parts not built yet, are listed in signoff/pending.
 
