@@ -158,3 +158,36 @@ drawn core takes about 30 s of CPU a nanosecond at the 0.5 ps step.
 
 The planted fault tests/faults/npn_pattern_typo.patch draws one RF device of
 the bottom row as a dummy, which LVS must refuse.
+
+Results
+-------
+
+From ``signoff run signoff/core.toml -j 2`` at commit 6849bb2, whose last line
+was SIGNOFF PASS. Area is 18210 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - typical
+     - slow_cold
+     - fast_hot
+   * - DRC errors
+     - 0
+     -
+     -
+   * - LVS
+     - match
+     -
+     -
+   * - Responsivity, extracted core (MV/W, at least 0.3)
+     - 3.91
+     - 1.62
+     - 1.05
+   * - Responsivity, schematic core, for comparison (MV/W)
+     - 3.79
+     - 1.65
+     - 1.08
+
+The schematic figures are the channel configuration's from the README, taken
+with the earlier 45 ns and 15 ns windows and the schematic's wire estimates.
