@@ -3,9 +3,9 @@ SAMPLES ?= 0
 JOBS ?= 2
 CONFIG := signoff/channel.toml
 
-.PHONY: all rtl logic gmid channel check test signoff op trimdac comparator powerup calibration-sweep model-test clean
+.PHONY: all rtl layout picture logic gmid channel check test signoff op trimdac comparator powerup calibration-sweep model-test clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/sar_cosim.so
 
@@ -17,6 +17,18 @@ build/rtl/sar_cosim.so: rtl/sar.sv rtl/sar_cosim.sv
 	cd build/rtl/verilate && ngspice vlnggen sar_cosim.sv sar.sv > vlnggen.log 2>&1
 	test -s build/rtl/verilate/.so
 	cp build/rtl/verilate/.so $@
+
+layout: build/layout/core_extracted.spice
+
+build/layout/core.gds: layout/core.py layout/pcell.py
+	python3 layout/core.py
+
+build/layout/core_extracted.spice: build/layout/core.gds cells/core.spice layout/thermal.py
+	signoff extract signoff/core.toml core
+	python3 layout/thermal.py build/extracted/core.spice $@
+
+picture: build/layout/core.gds
+	klayout -zz -r layout/picture.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
 
 logic:
 	bash rtl/tb/run_logic.sh build/logic
@@ -49,8 +61,9 @@ calibration-sweep: rtl
 model-test:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 check: rtl model-test signoff
 

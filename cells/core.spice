@@ -71,13 +71,4 @@ xmbn PREN VBL VDD VDD sg13_lv_pmos w=66u l=2u ng=8 as=15.02p ad=12.54p ps=86.14u
 xrpp VDD PREP VSS rppd w=1u l=590u b=0
 xrpn VDD PREN VSS rppd w=1u l=590u b=0
 
-* wire loads
-xw1 DETP VSS cparasitic c=15f
-xw2 DETN VSS cparasitic c=15f
-xw3 PREP VSS cparasitic c=10f
-xw4 PREN VSS cparasitic c=10f
-xw5 brf VSS cparasitic c=3f
-xw6 cs VSS cparasitic c=5f
-xw7 n1p VSS cparasitic c=3f
-xw8 n1n VSS cparasitic c=3f
 .ends core

@@ -246,3 +246,52 @@ Preamplifier output pole after the cascode
   with 0.5/1 um followers at 5 uA into 1 pF the chain bandwidth was 2.3 MHz.
   Fix: a 20/1 um gain2 pair with 15 fF neutralisation and 8.4 uA followers,
   which give 3.1 to 3.3 MHz with no peaking.
+
+Match detuned by the drawn input
+  The extracted core has about 30 fF at RFIN at 35 GHz, where the schematic
+  with its 3 fF wire estimate at brf has 19 fF. Most of the difference is the
+  brf wiring in the npn array and its spine, which couples to the substrate and
+  to erf and bdum, both grounded at 35 GHz by their bypass capacitors. With the
+  match tuned on the schematic, a small-signal estimate put 2 % of the
+  available power into the core instead of 67 %. Fix: the base feeds were
+  turned so that their brf ends face the array, which took brf from 9.4 to
+  7.3 fF to ground, and the core's responsivity deck adds a 1.9 nH coil beside
+  the match's shunt coil, which brings the estimate back to 72 %.
+
+Latch-up distance in a pmos tail
+  A pmos variant of the preamplifier, drawn to test the script's table, had
+  well ties only above its 20 um tail fingers, and the kit's rule LU.a (P+
+  active at most 20 um from an n-well tie) failed. Fix: a pmos tail also gets
+  one tie below each device, and its well keeps 1.8 um of p-well from the
+  pair's well.
+
+Buried layer of close well ties
+  Two ntap1 ties a tail device, 2.3 um apart, broke the nBuLay space rule
+  NBL.b, because each ntap1 carries a 1.48 um nBuLay square. Fix: one tie a
+  device, placed away from the device's pins.
+
+Notch between two tie stacks
+  Via stacks of two ground ties 0.59 um apart left a Metal3 and Metal4 notch
+  on one net, which the script's own check did not see because it compared
+  only different nets. Fix: the ties above and below the tail share their
+  x positions, and the check now also reports gaps inside a net.
+
+Responsivity runs of the drawn core timed out
+  The first runs of the core's responsivity deck, with the channel benches'
+  90 ns of 35 GHz transient at a 0.5 ps step, were stopped by signoff's 30
+  minute limit at every corner. Short runs measured about 31 s of CPU a
+  nanosecond with the drawn core and 26 s with the schematic core, so a full
+  run takes about 47 minutes. Fix: the deck uses the noise bench's windows
+  (30 ns, then three of 10 ns), and its bench may take 60 minutes.
+
+Coil loop in the retuned match
+  The retuning coil was first placed straight beside the match's shunt coil.
+  The two coils formed a loop at dc, so the operating point was singular at
+  the shunt coil's branch and went on only through ngspice's transient
+  fallback. Fix: 0.1 Ohm in series with the retuning coil.
+
+Self-heating back on after extraction
+  Magic's netlist of the core carries only nx for each npn13G2, so the
+  schematic's selft=0 was lost and the thermal node returned NaN in the
+  operating point again. Fix: layout/thermal.py turns self-heating off in the
+  extracted netlist, and signoff/core.toml signs off on that netlist.

@@ -34,7 +34,7 @@ RST_N must stay low for at least 100 us after VDD and IREF are valid, because th
 
 ## Results
 
-Figures from `bash .ci/run` (`signoff run signoff/channel.toml`) on a clean clone at commit 286a0c8, 2026-12-19, whose last line was SIGNOFF OPEN: everything that failed stands in signoff/pending. Every figure comes from the schematic: the core is not drawn yet, and the Python model is not built yet.
+Figures from `bash .ci/run` (`signoff run signoff/channel.toml`) on a clean clone at commit 286a0c8, 2026-12-19, whose last line was SIGNOFF OPEN: everything that failed stands in signoff/pending. Every figure of that run comes from the schematic, and the Python model is not built yet.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -52,6 +52,8 @@ Figures from `bash .ci/run` (`signoff run signoff/channel.toml`) on a clean clon
 | Trim DAC mid-scale transition, sigma of 20 samples (steps, project row) | at most 0.15 | 0.149 | | |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
 
+The drawn core's own configuration passed whole (`signoff run signoff/core.toml -j 2` in a working tree at commit 6849bb2, last line SIGNOFF PASS): zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the responsivity row on the extracted core inside the schematic channel at 3.91 MV/W (typical), 1.62 (slow_cold) and 1.05 (fast_hot), against at least 0.3. That deck retunes the bench's match for the drawn input (doc/layout.rst). The channel configuration still simulates the core's schematic.
+
 The chain gain is about 53 at typical (47 at fast_hot, 56 at slow_cold), less than the plan's 125: with resistive loads from VDD, more gain would take the preamplifier pair out of saturation at fast_hot. The responsivity, noise and offset limits hold at this gain. Rows not met yet, and parts not built yet, are listed in signoff/pending.
 
 ## Using it
@@ -59,17 +61,18 @@ The chain gain is about 53 at typical (47 at fast_hot, 56 at slow_cold), less th
 Two commands set up and check a fresh machine of this project's kind (with ngspice, Icarus, Verilator, the IHP SG13G2 kit and `signoff` on the path):
 
     make channel        # the whole channel at typical: calibration, held code and offset, 35 GHz burst
-    bash .ci/run        # the tests: logic and measurement tests, then signoff run on signoff/channel.toml
+    bash .ci/run        # the tests: logic, measurement and layout-check tests, then signoff run on signoff/channel.toml and signoff/core.toml
 
 `signoff` is a required tool. It is the project's sign-off command and is installed on every machine of this kind. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints.
 
-Other targets: `make op CORNER=slow_cold` prints the headroom of every chain node, `make trimdac SAMPLES=20` the trim DAC's steps and mid-scale transition, `make comparator` the comparator's offset, decision time and filter, `make logic` the search logic's benches, and `make gmid` regenerates the gm/ID tables in model/.
+Other targets: `make op CORNER=slow_cold` prints the headroom of every chain node, `make trimdac SAMPLES=20` the trim DAC's steps and mid-scale transition, `make comparator` the comparator's offset, decision time and filter, `make logic` the search logic's benches, and `make gmid` regenerates the gm/ID tables in model/. `make layout` draws the core into build/layout/core.gds (gdstk from PyPI, KLayout for the kit's PCells), and `signoff run signoff/core.toml` checks it with DRC, LVS and its extracted responsivity. doc/layout.rst describes the drawing.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and channel.spice, which wires them |
+| layout/ | the gdstk script that draws the core, its PCell generator and its picture generator |
 | rtl/ | the search logic in SystemVerilog, its co-simulation wrapper and its benches |
 | benches/ | ngspice decks, one a figure of the specification, and the block benches |
 | model/ | gm/ID tables and their generator |
