@@ -1,12 +1,12 @@
-* whole channel: calibrate, hold, detect a 35 GHz burst of 30 ns at -36 dBm
+* whole channel: calibrate, hold, detect a 35 GHz burst of 50 ns at -35 dBm
 .include cells/channel.spice
 .include benches/port.inc
 .include benches/whole.inc
 xdut VDD 0 RFIN IREF VOUTP VOUTN DEC CKC SLOW HALF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 DETP DETN channel
-.param prf = 2.512e-7
+.param prf = 3.162e-7
 .param vpeak = {sqrt(8 * 50 * prf)}
 .param burst_start = 20.2u
-.param burst_length = 30n
+.param burst_length = 50n
 * gear at reltol 1e-3, because the burst is only held to a floor several times below the
 * responsivity
 .options method=gear reltol=1e-3
@@ -34,11 +34,11 @@ set sigma = $&sigma
 alterparam noise_sigma = $sigma
 reset
 save v(power) v(VOUTP) v(VOUTN) v(DONE) v(DEC) v(CKC) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7)
-tran 2n 20.28u 0 10n
+tran 2n 20.29u 0 10n
 let supply_volts = @vdd[dc]
 let output = v(VOUTP) - v(VOUTN)
 meas tran done_at when v(DONE)=0.6 rise=1
-meas tran ckc_hold max v(CKC) from=19.1u to=20.28u
+meas tran ckc_hold max v(CKC) from=19.1u to=20.29u
 let calibration_us = (done_at - 1.25u) * 1e6
 
 * held output and the injected output noise in a 40 ns window, from 25 windows of the hold
@@ -57,9 +57,9 @@ while index lt 25
 end
 let spread = sqrt(mean((windows - mean(windows))^2) * 25 / 24)
 
-* burst step, read 40 to 80 ns after the burst starts, around the peak of the chain's response
-meas tran peak avg output from=20.24u to=20.28u
-if time[length(time) - 1] lt 20.2799u
+* burst step, read in the 40 ns after the burst ends, around the peak of the chain's response
+meas tran peak avg output from=20.25u to=20.29u
+if time[length(time) - 1] lt 20.2899u
   let peak = run_ended_before_the_read_window
 end
 let step = peak - held

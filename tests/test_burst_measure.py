@@ -15,7 +15,7 @@ def measure_block():
     return text[start:end]
 
 
-def run(tmp_path, case, stop="20.28u"):
+def run(tmp_path, case, stop="20.29u"):
     deck = tmp_path / "deck.sp"
     deck.write_text("\n".join([
         "* burst step and window noise on a known waveform",
@@ -62,6 +62,6 @@ def test_falling_output_reads_negative(tmp_path):
 
 
 def test_run_ending_before_the_read_window_fails(tmp_path):
-    output, values = run(tmp_path, "burst_windows_up.cir", stop="20.26u")
+    output, values = run(tmp_path, "burst_windows_up.cir", stop="20.27u")
     assert "snr" not in values or "rror" in output
     assert "rror" in output, output
