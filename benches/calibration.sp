@@ -33,6 +33,8 @@ echo "decision_noise_fast_steps = $&fast"
 echo "decision_noise_slow_steps = $&slow"
 
 alterparam noise_sigma = $sigma
+* the held offset is read without the injected noise, which stops once DONE has risen
+alterparam noise_stop = 19.2u
 reset
 save v(VOUTP) v(VOUTN) v(DETP) v(DETN) v(DONE) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7) i(vdd)
 tran 2n 21.2u 0 10n

@@ -40,6 +40,8 @@ let sigma = density / sqrt(2) * sqrt(1 / (2 * 20n))
 set sigma = $&sigma
 
 alterparam noise_sigma = $sigma
+* the held offset is read without the injected noise, which stops once DONE has risen
+alterparam noise_stop = 19.2u
 reset
 save v(VOUTP) v(VOUTN) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7)
 tran 2n 21.2u 0 10n

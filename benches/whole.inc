@@ -3,6 +3,7 @@
 * clock edges at k us from 0, so the logic model takes its reset state at once, reset released at 1.25 us
 .param noise_sigma = 0
 .param noise_step = 20n
+.param noise_stop = 1
 
 vdd VDD 0 {vdd}
 iref VDD IREF 10u
@@ -17,8 +18,11 @@ rreset reset_source RST_N 1k
 
 .include benches/sar_cosim.inc
 
-* chain noise, white part referred to the detector loads
+* chain noise, white part referred to the detector loads, on until noise_stop
 * devices are silent in transient, so the control section sizes noise_sigma from .noise
-inoisep DETP 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
-inoisen DETN 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+vnoisep noise_p 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+vnoisen noise_n 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+vnoiseon noise_on 0 pwl(0 1 {noise_stop} 1 {noise_stop + 10n} 0)
+bnoisep DETP 0 i = v(noise_on) * v(noise_p)
+bnoisen DETN 0 i = v(noise_on) * v(noise_n)
 iinject DETN 0 dc 0 ac 1
