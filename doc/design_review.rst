@@ -4,9 +4,13 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had
 only the specification and the plan. They worked concrete cases through it by
 reading and arithmetic, without simulation. A second review of the plan added
-the last two cases of the table below. Each row gives the failing case, its
-severity, the fix or the reason for none, and the bench or test that covers it.
-No limit of the specification was eased.
+cases 10 and 11 of the table below. Cases 12 to 19 come from a review of the
+first transistor-level channel at its specified gain, corners and mismatch, and
+cases 20 to 25 from a review of the changed plan (cascoded preamplifier with
+bleed loads, cascoded bias, new trim DAC ladder, slower fine filter), made by
+a reviewer who had only the specification and the plan. Each row gives the
+failing case, its severity, the fix or the reason for none, and the bench or
+test that covers it. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +110,134 @@ No limit of the specification was eased.
        supply and IREF ramp in 10 us, RST_N released 100 us later. Two
        samples at typical, with -4.0 mV and -1.9 mV at the detector before,
        held 0.97 mV and 1.23 mV at the output, without injected noise.
+   * - 12
+     - The chain gain was 53 at typical (47 at fast_hot), not the specified
+       125, because the resistively loaded NMOS preamplifier kept its pair
+       saturated only with small load drops.
+     - serious
+     - A cascoded preamplifier with PMOS bleed sources that carry 83 % of
+       each drain current, so its 152 kOhm loads drop 0.28 V at a stage gain
+       of about 32. Thick-oxide tails and a cascoded constant-gm core keep
+       the currents off the supply. The gain is 110 to 134.
+     - op bench, project row chain_gain (100 to 150) at every corner and at
+       1.08 and 1.32 V with -40 and 85 C.
+   * - 13
+     - The corners never combine the low supply with heat, where the PTAT
+       load drops are largest.
+     - serious
+     - The headroom and chain_gain rows also run at 1.08 and 1.32 V with
+       -40 and 85 C at each corner. The smallest margin is the IREF pin at
+       slow_cold, 2.9 mV.
+     - op bench, rows headroom and chain_gain.
+   * - 14
+     - At slow_cold a code change of 128 to 64 moved DETP - DETN by 0.18 mV
+       within 1 us where 6.4 mV was due, so the search read the previous
+       codes.
+     - serious
+     - The steering switches were not the cause. The operating point failed
+       at slow_cold and ngspice's transient fallback left the DAC's 14 us
+       reference node far from its value. The comparator's slow capacitor,
+       whose plates floated between off switches, was the cause. Both plates
+       are now held at VSS while SLOW is low. The ladder is rebuilt from
+       91 devices instead of 324.
+     - trimsettle bench, project row trim_settling (at most 0.1 step
+       0.5 us after 128 to 64, 64 to 96, 127 to 128 and 128 to 127, every
+       corner).
+   * - 15
+     - Three of 40 slow_cold samples on other seeds held -145, +55 and
+       +145 mV at codes 253, 0 and 255, and offset_before had a sigma of
+       4.9 mV against 2.3 to 3.0 mV in the 20 samples of the row.
+     - serious
+     - The trim range covers 21 mV (4.3 sigma of 4.9 mV) at slow_cold,
+       where the PTAT unit is smallest. The fine and redundant trials use a
+       0.7 us filter. The held offset is read once the injected noise has
+       stopped. The residual aimed for is 30 mV. It is about 30 mV at
+       typical but 34 to 40 mV at fast_hot, where the step is 1.5 times the
+       slow_cold step (case 20). Not closed.
+     - trimsettle bench, project row trim_range. calibration bench,
+       offset_after (20 samples at each corner). make calibration-sweep
+       (100 samples at slow_cold on seed 7, recorded in the README).
+   * - 16
+     - One slow_cold sample aborted its operating point and the others
+       reached it only through the transient fallback.
+     - serious
+     - Same cause and fix as case 14.
+     - every whole-channel bench, whose logs no longer note the fallback.
+   * - 17
+     - The function bench read a 100 ns burst at -50 dBm while the output
+       had reached a third of its step, which the injected noise exceeded at
+       slow_cold.
+     - serious
+     - A 50 ns burst at -35 dBm, read in the 40 ns after it ends, must give
+       at least 0.3 MV/W and ten standard deviations of 40 ns averages of the
+       output over 1 us of hold. The 35 GHz part is held to 1 ps steps by
+       breakpoints.
+     - function bench, rows function_typical and function, and the test of
+       its measurement on known waveforms.
+   * - 18
+     - bias_startup read 0.53 at slow_cold against 0.5.
+     - minor
+     - Ten tail units in the preamplifier. It reads 0.70 at slow_cold.
+     - startup bench, row bias_startup.
+   * - 19
+     - A whole CI took 282 core-minutes, more than a 2-core machine can run
+       in its 120 minutes.
+     - serious
+     - ngspice keeps trtol at 7 with the event-driven bridges (0.4 uV change
+       at the detector), the 35 GHz transients use 1 ps steps (0.3 % change)
+       and shorter windows, and the trim DAC has 91 ladder devices. The
+       total is recorded in the README. Not closed while it exceeds 150.
+     - the timed clean-clone CI run named in the README.
+   * - 20
+     - At fast_hot the trim step is 245 uV and the gain 117, so half a step
+       is 14 mV at the output. With half the 0.36 step DNL, three sigma of
+       decision noise and comparator offset, the residual reaches 34 to
+       40 mV against the 30 mV aim.
+     - serious
+     - A unit current flat over temperature would make every corner's step
+       the slow_cold one. It is not adopted yet, because the PTAT unit is
+       what keeps the drift after a 27 C calibration small. Open.
+     - offset_after rows and the calibration sweep.
+   * - 21
+     - The held offset was read while the injected noise ran, adding about
+       4 mV sigma to a 1.5 us average.
+     - serious
+     - The injected noise stops at 19.2 us, after DONE, in the calibration
+       and drift benches. The function bench keeps it, because it judges the
+       burst against it.
+     - calibration bench.
+   * - 22
+     - The cascoded constant-gm core could stay off, and a 10 us supply ramp
+       could start it through device capacitance alone.
+     - serious
+     - The start-up device feeds the cascode node, so both cascodes turn on
+       with the core. A slow ramp and an operating point from zero initial
+       conditions have not been run.
+     - startup bench (10 us ramp). Open for a slow ramp.
+   * - 23
+     - Headroom is judged without mismatch.
+     - serious
+     - Ten samples at code 128, before calibration, gave IREF pin and
+       preamplifier tail margins down to -0.1 and -0.6 mV at slow_cold, and
+       the uncalibrated offset took the preamplifier cascode and bleed
+       margins to -62 and -46 mV. The calibration removes the offset. Open
+       for the common-mode margins.
+     - op bench with --samples 10, run outside CI.
+   * - 24
+     - The chain's bandwidth after the cascode was not measured.
+     - minor
+     - Measured at 3.1 to 3.3 MHz, above the 2.5 MHz that the coarse
+       trials need.
+     - video bench, row video_bandwidth.
+   * - 25
+     - A 35 GHz burst much larger than the chain's input range reads the
+       clip level.
+     - minor
+     - The chain's gain stays within 10 % of its small-signal value for
+       -0.13 to +0.11 V at the output at slow_cold, +/-0.16 V at typical and
+       +/-0.20 V at fast_hot (a DC sweep of the idle channel, run outside
+       CI). The 50 ns burst at -35 dBm steps the output by 0.2 V at
+       slow_cold and 0.3 V at typical, so the chain compresses the step read
+       there. The burst cannot be made smaller without losing the ten
+       standard deviations at slow_cold. Open.
+     - function bench, which prints the step and its ratio to the noise.
