@@ -51,14 +51,14 @@ xcln DETN VSS cap_cmim w=18.3u l=18.3u
 * fingers of 10 um or less, wider single fingers leave the fitted range of the models
 xma n1n DETP cs VSS sg13_lv_nmos w=75u l=2u ng=8 as=17.06p ad=14.25p ps=97.39u pd=78.04u
 xmb n1p DETN cs VSS sg13_lv_nmos w=75u l=2u ng=8 as=17.06p ad=14.25p ps=97.39u pd=78.04u
-* 21 uA tail, ten units of the bias diode, 0.6 of 2 iref at slow_cold
+* 21 uA tail, ten units of the bias diode, 0.7 of 2 iref at slow_cold
 xmt cs VBN VSS VSS sg13_hv_nmos w=20u l=5u ng=2 m=10 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * cascodes
 * The uncascoded pair's output conductance was half the load conductance and grew with its
 * ptat current, so the chain gain fell by a third from -40 to 85 C.
 * gates on top, 0.3 V above DETP, leave the pair 0.2 V of drain
-* w = 20 um lifts v_gs 20 mV above a full-width cascode, which its drain needs at fast_hot
+* w = 20 um lifts v_gs by 20 mV over a 30 um cascode, which its drain needs at fast_hot
 xmca PREN top n1n VSS sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xmcb PREP top n1p VSS sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
