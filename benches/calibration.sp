@@ -20,8 +20,8 @@ let sigma = density / sqrt(2) * sqrt(1 / (2 * 20n))
 set sigma = $&sigma
 let zdet = onoise_spectrum / inoise_spectrum
 let step = 2 * $unit * zdet
-* noise bandwidths of the chain (5 MHz pole) and of the slow comparator filter (0.7 us)
-let fast = onoise_spectrum * sqrt(1.57 * 5e6) / step
+* noise bandwidths of the chain (3.2 MHz pole) and of the slow comparator filter (0.7 us)
+let fast = onoise_spectrum * sqrt(1.57 * 3.2e6) / step
 let slow = onoise_spectrum * sqrt(1 / (4 * 0.7u)) / step
 let step_uv = step * 1e6
 let unit_na = $unit * 1e9
