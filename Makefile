@@ -23,8 +23,11 @@ layout: build/layout/core_extracted.spice
 build/layout/core.gds: layout/core.py layout/pcell.py
 	python3 layout/core.py
 
+# extract through a copy of the configuration without its extracted key, because signoff refuses a
+# configuration whose extracted netlist is missing or has other ports, as it has on a clean build
 build/layout/core_extracted.spice: build/layout/core.gds cells/core.spice layout/thermal.py
-	signoff extract signoff/core.toml core
+	grep -v '^extracted' signoff/core.toml > build/layout/extract.toml
+	signoff extract build/layout/extract.toml core
 	python3 layout/thermal.py build/extracted/core.spice $@
 
 picture: build/layout/core.gds

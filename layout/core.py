@@ -10,25 +10,26 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
-# preamplifier, redrawn from cells/core.spice
-# pair and tail widths are per drawn device: each side of the pair is two halves in the
-# cross-quad, and the tail is count devices in parallel
+# preamplifier, drawn from cells/core.spice
+# widths are per drawn device: each side of the pair, cascodes and bleeds is two halves in
+# common centroid, and the tail is count units in rows
 PREAMP = {
     "pair": {"device": "nmos", "w": 37.5, "l": 2.0, "fingers": 4},
-    "tail": {"device": "nmos", "w": 40.0, "l": 10.0, "fingers": 2, "count": 4},
-    "load": {"w": 1.0, "l": 42.75, "segments": 4},
-    "nets": {"load_supply": "VDD", "tail_supply": "VSS", "tail_gate": "VBN"},
+    "cascode": {"device": "nmos", "w": 10.0, "l": 2.0, "fingers": 1},
+    "bleed": {"device": "pmos", "w": 33.0, "l": 2.0, "fingers": 4},
+    "tail": {"device": "nmosHV", "w": 20.0, "l": 5.0, "fingers": 2, "count": 10, "rows": 2},
+    "load": {"w": 1.0, "l": 73.75, "segments": 8},
 }
 
 # detector loads and common-mode resistor, drawn as series segments
 LOAD = {"w": 1.0, "l": 28.75, "segments": 4}
-COMMON = {"w": 2.0, "l": 31.75, "segments": 4}
+COMMON = {"w": 2.0, "l": 24.75, "segments": 4}
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
     "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
-    "topvia1": (125, 0), "tm1": (126, 0),
+    "topvia1": (125, 0), "tm1": (126, 0), "thickox": (44, 0),
 }
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 CUTS = {"m1": ("via1", 0.19), "m2": ("via2", 0.19), "m3": ("via3", 0.19),
@@ -411,11 +412,9 @@ def draw():
     # resistor bank, every pair in common centroid about x = 0 and tops aligned; the detector
     # output spines pass between the load segments at x = -16 and 16
     load = PREAMP["load"]
-    nets = PREAMP["nets"]
-    load_supply, tail_supply, tail_gate = nets["load_supply"], nets["tail_supply"], nets["tail_gate"]
-    rails = {"VDD": 37.0, "VSS": -40.0}
-    if LOAD["segments"] != 4 or COMMON["segments"] != 4 or load["segments"] != 4:
-        raise SystemExit("the resistor bank placement is written for four segments a resistor")
+    rails = {"VDD": 48.5, "VSS": -49.0}
+    if LOAD["segments"] != 4 or COMMON["segments"] != 4 or load["segments"] != 8:
+        raise SystemExit("the resistor bank placement is written for 4, 4 and 8 segments")
     y_a = 48.1
     y_res = y_a + 4.2 + max(LOAD["l"], COMMON["l"], load["l"])
     y_b = y_res + 1.0
@@ -430,21 +429,90 @@ def draw():
     d.bus("DETN", y_a + 0.7, [load_n["DETN"]], reach=[spines["DETN"]])
     d.bus("VDD", y_a + 2.8, [common["VDD"]], reach=[rails["VDD"]])
 
-    # preamplifier loads outside them; the supply end of each chain lands on the side of its rail
-    p_order = [-25.0, -34.0, 34.0, 25.0]
-    n_order = [-28.0, -31.0, 31.0, 28.0]
-    if rails[load_supply] < 0:
-        p_order, n_order = p_order[::-1], n_order[::-1]
-    pre_p = d.chain(p_order, y_res, load["w"], load["l"], "PREP", load_supply, True,
-                    [y_a, y_b + 1.4, y_a])
-    pre_n = d.chain(n_order, y_res, load["w"], load["l"], "PREN", load_supply, True,
-                    [y_a + 0.7, y_b + 2.1, y_a + 0.7])
-    d.bus(load_supply, y_b + 0.7, [pre_p[load_supply], pre_n[load_supply]], reach=[rails[load_supply]])
+    # preamplifier loads outside them, interdigitated in pairs of segments; both signal ends are
+    # on the left and both supply ends on the right, next to the rail
+    p_order = [-25.0, -34.0, -37.0, -46.0, 46.0, 37.0, 34.0, 25.0]
+    n_order = [-28.0, -31.0, -40.0, -43.0, 43.0, 40.0, 31.0, 28.0]
+    pre_p = d.chain(p_order, y_res, load["w"], load["l"], "PREP", "VDD", True,
+                    [y_a, y_b + 1.4, y_a, y_b + 2.8, y_a, y_b + 1.4, y_a])
+    pre_n = d.chain(n_order, y_res, load["w"], load["l"], "PREN", "VDD", True,
+                    [y_a + 0.7, y_b + 2.1, y_a + 0.7, y_b + 3.5, y_a + 0.7, y_b + 2.1, y_a + 0.7])
+    d.bus("VDD", y_b + 0.7, [pre_p["VDD"], pre_n["VDD"]], reach=[rails["VDD"]])
     d.label("m4", rails["VDD"], y_a + 10.0, "VDD")
+
+    x_prep, x_pren = -21.0, 21.0
+    x_n1p, x_n1n = -18.0, 18.0
+    x_cs, x_vbn, x_top = 19.0, -20.0, 0.0
+
+    def row(spec, y, halves, tie, tap_kind, middle=1.0):
+        """Halves left to right with a one-finger dummy at each end and a tie beyond it.
+
+        halves holds (gate, drain, source, pin xs as offsets from the device) for each half,
+        and middle is the gap at the centre of the row."""
+        finger = spec["w"] / spec["fingers"]
+        width = spec["fingers"] * (spec["l"] + 0.38) + 0.3
+        dummy_width = spec["l"] + 0.38 + 0.3
+        half_count = len(halves) // 2
+        x0 = -(half_count * width + (half_count - 1) * 1.0 + middle / 2)
+        pins = []
+        for index, (gate, drain, source, offsets) in enumerate(halves):
+            x = x0 + index * (width + 1.0) + (middle - 1.0 if index >= half_count else 0.0)
+            device = d.mos(spec, x, y)
+            terminals = d.mos_wire(device, gate, drain, source)
+            pins.append({name: Pin(x + offset, terminals[name][0], terminals[name][1])
+                         for name, offset in zip(("gate", "drain", "source"), offsets)})
+        ties = []
+        for x in (x0 - 1.0 - dummy_width, -x0 + 1.0):
+            dummy = d.mos(spec, x, y, fingers=1, width=finger)
+            d.mos_dummy(dummy, tie)
+            x_tap = x - 1.2 if x < 0 else x + dummy_width + 1.2
+            ties.append(d.tap(x_tap, y + 1.0, tie, tap_kind))
+            outer = dummy["strips"][0] if x < 0 else dummy["strips"][-1]
+            d.rect("m1", min(x_tap, outer), y + 0.7, max(x_tap, outer), y + 1.0, tie)
+        extent = -x0 + 2.0 + dummy_width + 1.2
+        return pins, ties, extent, finger
+
+    def mirrored(offsets, spec):
+        width = spec["fingers"] * (spec["l"] + 0.38) + 0.3
+        return tuple(width - offset for offset in offsets)
+
+    # bleeds in one well, p n n p, with a well tie at the centre on the inner sources (latch-up,
+    # 20 um at most to a tie); pins are placed clear of the spines at +-16 and +-21
+    bleed = PREAMP["bleed"]
+    y_bus = y_b + 4.9
+    y_bleed = y_bus + 2.8
+    left = (2.44, 4.44, 8.94)
+    bleeds, bleed_ties, bleed_extent, bleed_finger = row(
+        bleed, y_bleed,
+        [("VBL", "PREP", "VDD", left), ("VBL", "PREN", "VDD", left),
+         ("VBL", "PREN", "VDD", mirrored(left, bleed)), ("VBL", "PREP", "VDD", mirrored(left, bleed))],
+        "VDD", "ntap1", middle=2.6)
+    d.tap(0.0, y_bleed + 1.0, "VDD", "ntap1")
+    d.rect("m1", -1.45, y_bleed + 0.85, 1.45, y_bleed + 1.15, "VDD")
+    d.rect("nwell", -bleed_extent - 0.74, y_bleed - 0.9, bleed_extent + 0.74, y_bleed + bleed_finger + 0.31)
+    d.bus("PREP", y_bus, [pre_p["PREP"]], reach=[x_prep])
+    d.bus("PREN", y_bus + 0.7, [pre_n["PREN"]], reach=[x_pren])
+    d.bus("VBL", y_bus + 1.4, [pin["gate"] for pin in bleeds])
+    d.label("m3", bleeds[0]["gate"].x + 1.0, y_bus + 1.4, "VBL")
+
+    y_f = y_bleed + bleed_finger + 0.7
+    d.bus("VDD", y_f, [pin["source"] for pin in bleeds] + bleed_ties, reach=[rails["VDD"]])
+    d.bus("PREP", y_f + 0.7, [bleeds[0]["drain"], bleeds[3]["drain"]], reach=[x_prep])
+    d.bus("PREN", y_f + 1.4, [bleeds[1]["drain"], bleeds[2]["drain"]], reach=[x_pren])
+
+    # cascodes b a a b, their gates on the detector loads' common node
+    cascode = PREAMP["cascode"]
+    y_cascode = y_f + 3.5
+    cascodes, _, _, cascode_finger = row(
+        cascode, y_cascode,
+        [("top", "PREP", "n1p", (1.34, 2.53, 0.15)), ("top", "PREN", "n1n", (1.34, 2.53, 0.15)),
+         ("top", "PREN", "n1n", (1.34, 2.53, 0.15)), ("top", "PREP", "n1p", (1.34, 2.53, 0.15))],
+        "VSS", "ptap1")
+    d.bus("top", y_f + 2.1, [pin["gate"] for pin in cascodes], reach=[x_top])
+    d.spine("top", x_top, y_a, y_f + 2.1)
 
     # preamplifier pair as a cross-quad between dummies
     pair = PREAMP["pair"]
-    well = pair["device"] == "pmos"
     finger = pair["w"] / pair["fingers"]
     pair_width = pair["fingers"] * (pair["l"] + 0.38) + 0.3
     dummy_width = pair["l"] + 0.38 + 0.3
@@ -452,32 +520,23 @@ def draw():
     x_right = 0.5
     x_dummy_left = x_left - 1.0 - dummy_width
     x_dummy_right = x_right + pair_width + 1.0
-    y_lower = y_b + 7.2
+    y_g = y_cascode + cascode_finger + 0.7
+    y_lower = y_g + 5.1
     y_upper = y_lower + finger + 4.83
     pins = {}
-    x_taps = []
     for y_row, names in ((y_lower, ("b2", "a2")), (y_upper, ("a1", "b1"))):
         for x, name in zip((x_left, x_right), names):
             device = d.mos(pair, x, y_row)
-            side = "a" if name[0] == "a" else "b"
-            gate, drain = ("DETP", "PREN") if side == "a" else ("DETN", "PREP")
+            gate, drain = ("DETP", "n1n") if name[0] == "a" else ("DETN", "n1p")
             terminals = d.mos_wire(device, gate, drain, "cs")
             pins[name] = (device, terminals)
-        # nmos dummies tie to the substrate, pmos dummies to the pair's well and source
-        tie = "cs" if well else "VSS"
-        for x, neighbour in ((x_dummy_left, pins[names[0]][0]["strips"][0]),
-                             (x_dummy_right, pins[names[1]][0]["strips"][-1])):
+        for x in (x_dummy_left, x_dummy_right):
             dummy = d.mos(pair, x, y_row, fingers=1, width=finger)
-            d.mos_dummy(dummy, tie)
+            d.mos_dummy(dummy, "VSS")
             x_tap = x - 1.2 if x < 0 else x + dummy_width + 1.2
-            x_taps.append(x_tap)
-            d.tap(x_tap, y_row + 1.0, tie, "ntap1" if well else "ptap1")
-            outer, inner = (dummy["strips"][0], dummy["strips"][-1]) if x < 0 else (dummy["strips"][-1], dummy["strips"][0])
-            d.rect("m1", min(x_tap, outer), y_row + 0.7, max(x_tap, outer), y_row + 1.0, tie)
-            if well:
-                d.rect("m1", min(inner, neighbour), y_row + 1.5, max(inner, neighbour), y_row + 1.8, tie)
-    if well:
-        d.rect("nwell", min(x_taps) - 0.74, y_lower - 0.9, max(x_taps) + 0.74, y_upper + finger + 0.31)
+            d.tap(x_tap, y_row + 1.0, "VSS", "ptap1")
+            outer = dummy["strips"][0] if x < 0 else dummy["strips"][-1]
+            d.rect("m1", min(x_tap, outer), y_row + 0.7, max(x_tap, outer), y_row + 1.0, "VSS")
 
     def pin(name, terminal, x):
         device, terminals = pins[name]
@@ -487,70 +546,84 @@ def draw():
     def gate_x(name, index):
         return pins[name][0]["gates"][index]
 
-    x_pren, x_prep, x_cs = 18.0, -18.0, 19.0
-    y_pre = y_b + 3.5
-    d.bus("PREP", y_pre, [pre_p["PREP"], pin("b2", "drain", gate_x("b2", 2))], reach=[x_prep])
-    d.bus("PREN", y_pre + 0.7, [pre_n["PREN"], pin("a2", "drain", gate_x("a2", 1))], reach=[x_pren])
-    d.bus("DETN", y_pre + 1.4, [pin("b2", "gate", gate_x("b2", 0))], reach=[spines["DETN"]])
-    d.bus("DETP", y_pre + 2.1, [pin("a2", "gate", gate_x("a2", 3))], reach=[spines["DETP"]])
+    # cascode outputs and sources, and the lower pair row, share the channels between them
+    b_side = [cascodes[0], cascodes[3]]
+    a_side = [cascodes[1], cascodes[2]]
+    d.bus("PREP", y_g, [one["drain"] for one in b_side], reach=[x_prep])
+    d.bus("PREN", y_g + 0.7, [one["drain"] for one in a_side], reach=[x_pren])
+    d.bus("n1p", y_g + 1.4, [one["source"] for one in b_side] + [pin("b2", "drain", gate_x("b2", 2))],
+          reach=[x_n1p])
+    d.bus("n1n", y_g + 2.1, [one["source"] for one in a_side] + [pin("a2", "drain", gate_x("a2", 1))],
+          reach=[x_n1n])
+    d.bus("DETN", y_g + 2.8, [pin("b2", "gate", gate_x("b2", 0))], reach=[spines["DETN"]])
+    d.bus("DETP", y_g + 3.5, [pin("a2", "gate", gate_x("a2", 3))], reach=[spines["DETP"]])
 
     y_c = y_lower + finger + 0.7
     d.bus("cs", y_c, [pin("b2", "source", gate_x("b2", 1)), pin("a2", "source", gate_x("a2", 2))],
           reach=[x_cs])
     d.bus("DETP", y_c + 0.7, [pin("a1", "gate", gate_x("a1", 0))], reach=[spines["DETP"]])
     d.bus("DETN", y_c + 1.4, [pin("b1", "gate", gate_x("b1", 3))], reach=[spines["DETN"]])
-    d.bus("PREN", y_c + 2.1, [pin("a1", "drain", gate_x("a1", 2))], reach=[x_pren])
-    d.bus("PREP", y_c + 2.8, [pin("b1", "drain", gate_x("b1", 1))], reach=[x_prep])
-    d.spine("PREP", x_prep, y_pre, y_c + 2.8)
-    d.spine("PREN", x_pren, y_pre + 0.7, y_c + 2.1)
+    d.bus("n1n", y_c + 2.1, [pin("a1", "drain", gate_x("a1", 2))], reach=[x_n1n])
+    d.bus("n1p", y_c + 2.8, [pin("b1", "drain", gate_x("b1", 1))], reach=[x_n1p])
+    d.spine("PREP", x_prep, y_bus, y_g)
+    d.spine("PREN", x_pren, y_bus + 0.7, y_g + 0.7)
+    d.spine("n1p", x_n1p, y_g + 1.4, y_c + 2.8)
+    d.spine("n1n", x_n1n, y_g + 2.1, y_c + 2.1)
     d.spine("DETN", spines["DETN"], -5.7, y_c + 1.4)
     d.spine("DETP", spines["DETP"], -4.8, y_c + 0.7)
-    d.label("m4", x_prep, y_lower + 4.0, "PREP")
-    d.label("m4", x_pren, y_lower + 4.0, "PREN")
+    d.label("m4", x_prep, y_bus + 3.0, "PREP")
+    d.label("m4", x_pren, y_bus + 3.0, "PREN")
     d.label("m4", spines["DETN"], 30.0, "DETN")
     d.label("m4", spines["DETP"], 30.0, "DETP")
 
-    # tail row above the pair
+    # thick-oxide tail units in rows above the pair, each row between its gate and ground channels
     tail = PREAMP["tail"]
-    tail_well = tail["device"] == "pmos"
     tail_finger = tail["w"] / tail["fingers"]
     tail_width = tail["fingers"] * (tail["l"] + 0.38) + 0.3
-    y_d = y_upper + finger + 0.8
-    # a pmos tail gets well ties below it too (latch-up, 20 um at most to a tie), and its well
-    # stays 1.8 um from the pair's
-    y_tail = y_d + (4.0 if tail_well else 2.0)
-    x_tail0 = -(tail["count"] * tail_width + (tail["count"] - 1) * 1.0) / 2
-    cs_pins = [pin("a1", "source", gate_x("a1", 1)), pin("b1", "source", gate_x("b1", 2))]
-    gate_pins = []
-    supply_pins = []
-    tie_xs = []
-    for index in range(tail["count"]):
-        x = x_tail0 + index * (tail_width + 1.0)
-        device = d.mos(tail, x, y_tail)
-        terminals = d.mos_wire(device, tail_gate, "cs", tail_supply)
-        cs_pins.append(Pin(device["strips"][1], terminals["drain"][0], "m2"))
-        gate_pins.append(Pin(device["gates"][0], terminals["gate"][0], "m1"))
-        supply_pins.append(Pin(device["gates"][-1], terminals["source"][0], "m2"))
-        tie_xs.append(x + tail_width / 2 + 2.5)
-        if tail_well:
-            supply_pins.append(d.tap(tie_xs[-1], y_tail - 1.6, tail_supply, "ntap1"))
-    d.bus("cs", y_d, cs_pins, reach=[x_cs])
-    d.spine("cs", x_cs, y_c, y_d)
-    d.bus(tail_gate, y_d + 0.7, gate_pins)
-    d.label("m3", gate_pins[0].x + 1.0, y_d + 0.7, tail_gate)
+    per_row = tail["count"] // tail["rows"]
+    x_tail0 = -(per_row * tail_width + (per_row - 1) * 1.0) / 2
+    y_channel = y_upper + finger + 0.8
+    cs_first = [pin("a1", "source", gate_x("a1", 1)), pin("b1", "source", gate_x("b1", 2))]
+    ground_pins = []
+    for index in range(tail["rows"]):
+        y_tail = y_channel + 2.0 if index == 0 else y_channel + 2.7
+        cs_pins = list(cs_first) if index == 0 else []
+        gate_pins = []
+        source_pins = []
+        for unit in range(per_row):
+            x = x_tail0 + unit * (tail_width + 1.0)
+            device = d.mos(tail, x, y_tail)
+            terminals = d.mos_wire(device, "VBN", "cs", "VSS")
+            cs_pins.append(Pin(device["strips"][1], terminals["drain"][0], "m2"))
+            gate_pins.append(Pin(device["gates"][0], terminals["gate"][0], "m1"))
+            source_pins.append(Pin(device["gates"][-1], terminals["source"][0], "m2"))
+        d.rect("thickox", x_tail0 - 0.27, y_tail - 0.9, -x_tail0 + 0.27, y_tail + tail_finger + 0.52)
+        gate_y = y_channel + 0.7 if index == 0 else y_channel + 1.4
+        d.bus("cs", y_channel, cs_pins, reach=[x_cs])
+        d.bus("VBN", gate_y, gate_pins, reach=[x_vbn])
+        if index == 0:
+            d.label("m3", gate_pins[0].x + 1.0, gate_y, "VBN")
+            y_first = y_channel
+        y_last = y_channel
+        y_channel = y_tail + tail_finger + 1.2
+        ground_pins.append((y_channel, source_pins))
+        y_channel += 0.7
+    d.spine("cs", x_cs, y_c, y_last)
+    d.spine("VBN", x_vbn, y_first + 0.7, y_last + 1.4)
 
-    y_e = y_tail + tail_finger + 1.2
-    taps = [d.tap(x_tie, y_e + 1.4, tail_supply, "ntap1" if tail_well else "ptap1") for x_tie in tie_xs]
-    d.bus(tail_supply, y_e, supply_pins + taps, reach=[rails[tail_supply]])
-    if tail_well:
-        d.rect("nwell", x_tail0 - 0.31, y_tail - 2.3, -x_tail0 + 0.31, y_e + 2.4)
+    taps = [d.tap(x_tail0 + unit * (tail_width + 1.0) + tail_width / 2, ground_pins[-1][0] + 1.4, "VSS")
+            for unit in range(per_row)]
+    ground_pins[-1][1].extend(taps)
+    for y, source_pins in ground_pins:
+        d.bus("VSS", y, source_pins, reach=[rails["VSS"]])
 
-    # supply rails up the sides
-    rail_top = {"VDD": y_a + 2.8, "VSS": 19.0}
-    rail_top[load_supply] = max(rail_top[load_supply], y_b + 0.7)
-    rail_top[tail_supply] = max(rail_top[tail_supply], y_e)
-    d.spine("VDD", rails["VDD"], y_a + 2.8, rail_top["VDD"])
-    d.spine("VSS", rails["VSS"], -30.0, rail_top["VSS"])
+    # supply rails up the sides; the ground rail steps out past the load bank at the output caps
+    d.spine("VDD", rails["VDD"], y_a + 2.8, y_f)
+    d.spine("VSS", -40.0, -30.0, 19.0)
+    d.hwire("m3", rails["VSS"], -40.0, 19.0, "VSS")
+    d.via(-40.0, 19.0, "m3", "m4", "VSS")
+    d.via(rails["VSS"], 19.0, "m3", "m4", "VSS")
+    d.spine("VSS", rails["VSS"], 19.0, ground_pins[-1][0])
 
     return d
 
