@@ -295,3 +295,22 @@ Self-heating back on after extraction
   schematic's selft=0 was lost and the thermal node returned NaN in the
   operating point again. Fix: layout/thermal.py turns self-heating off in the
   extracted netlist, and signoff/core.toml signs off on that netlist.
+
+Layout extraction refused on a changed port list
+  After the core gained the port VBL, ``signoff extract signoff/core.toml``
+  stopped because the configured extracted netlist still had the old ports,
+  and on a clean build it stops because that netlist does not exist yet, so
+  ``make layout`` could never write it. Fix: the make target extracts through
+  a copy of the configuration without its extracted key.
+
+Bleed well too far from its ties
+  The first bleed row had n-well ties only at its two ends, and the kit's
+  latch-up rule (LU.a) found PMOS active at the row's centre more than 20 um
+  from a tie. Fix: the two inner halves are 2.6 um apart with a VDD tie
+  between them, joined on Metal1 to their own sources.
+
+Tail ties merged with source vias
+  The tail's substrate ties were placed 2.5 um right of each unit's centre,
+  0.19 um from the unit's source pin on the same ground channel, and the two
+  Via3 cuts overlapped into a shape that V3.a refused. Fix: each tie sits over
+  its unit's centre, where no other pin of that channel lies.

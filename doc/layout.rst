@@ -14,7 +14,7 @@ build/layout/pcells, where the gdstk script reads it.
 Floorplan
 ---------
 
-The block is 92.7 um wide and 196.4 um tall. From the bottom up it contains:
+The block is 97.9 um wide and 260.8 um tall. From the bottom up it contains:
 
 * substrate ties, the degeneration resistors R_E and base feeds R_B, and the
   emitter bypass capacitors, with the ground bus above them,
@@ -23,8 +23,8 @@ The block is 92.7 um wide and 196.4 um tall. From the bottom up it contains:
 * the detector output capacitors and the common-mode bypass,
 * the resistor bank: detector loads, common-mode resistor and preamplifier
   loads,
-* the preamplifier pair as a cross-quad with dummies, its tail row and the
-  tail's ties.
+* the preamplifier: bleed sources in their n-well, cascodes, the pair as a
+  cross-quad, two rows of thick-oxide tail units and the tail's ties.
 
 The RF side (DETN, brf, erf) is drawn on the left and the dummy side (DETP,
 bdum, edum) mirrors it on the right. RFIN enters on TopMetal1 at the left edge
@@ -65,11 +65,11 @@ LVS merges the segments and compares the summed length.
      - 4 of 1 x 28.75
      - 210 Ohm, 0.7 %
    * - xrcm (common mode)
-     - 4 of 2 x 31.75
-     - 105 Ohm, 0.6 %
+     - 4 of 2 x 24.75
+     - 105 Ohm, 0.8 %
    * - xrpp, xrpn (preamplifier loads)
-     - 4 of 1 x 42.75
-     - 210 Ohm, 0.5 %
+     - 8 of 1 x 73.75
+     - 490 Ohm, 0.3 %
    * - xrer, xrer2, xred (R_E)
      - 2 of 1 x 18.75
      - 70 Ohm, 0.7 %
@@ -106,10 +106,13 @@ finding.
      - spines beside the output capacitors
    * - PREP, PREN
      - Metal4
-     - spines beside the cross-quad
+     - spines beside the bleed and cascode rows
+   * - VBL
+     - Metal3
+     - channel below the bleed row
    * - VBN
      - Metal3
-     - channel below the tail row
+     - channel below the first tail row
    * - VDD
      - Metal4
      - rail on the right of the resistor bank
@@ -120,14 +123,42 @@ finding.
 Preamplifier
 ------------
 
-The pair, tail and loads of the preamplifier are drawn from the table PREAMP
-at the top of layout/core.py: device type, W, L and fingers of each drawn pair
-half and tail device, the number of tail devices, the load segments, the rail
-of the loads, the rail of the tail and the tail's gate net. A pmos pair gets
-one n-well with its dummies and ties on the pair's source, and a pmos tail its
-own well with ties above and below it. A variant with a pmos pair and tail,
-loads to VSS and a tail gate VBP was drawn from a matching scratch schematic
-and passed DRC and LVS. It is not part of the project.
+The devices of the preamplifier are drawn from the table PREAMP at the top of
+layout/core.py, which gives the device, W, L and fingers of each drawn half,
+the number of tail units and rows, and the load segments. Every matched device
+is split into two halves, and each row is centred on the block's centre line
+with a one-finger dummy and a tie at each end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, bottom up
+     - Drawn devices, left to right
+     - Each half (W / L, fingers)
+   * - bleeds (xmbp, xmbn)
+     - dummy, P, N, tie, N, P, dummy
+     - 33 / 2 um, 4
+   * - cascodes (xmcb, xmca)
+     - dummy, B, A, A, B, dummy
+     - 10 / 2 um, 1
+   * - pair, lower (xmb, xma)
+     - dummy, B, A, dummy
+     - 37.5 / 2 um, 4
+   * - pair, upper (xma, xmb)
+     - dummy, A, B, dummy
+     - 37.5 / 2 um, 4
+   * - tail (xmt), two rows
+     - five units a row
+     - 20 / 5 um, 2, sg13_hv_nmos
+
+Every half of a row has the same orientation. The bleeds share one n-well
+with VDD ties at both ends and one at the centre, which keeps every PMOS
+active within the 20 um of the latch-up rule. The tail units sit under one
+ThickGateOx shape a row, which also covers their gate contacts, and the
+substrate ties of the tail lie above its upper row. The preamplifier loads are
+eight segments each, interdigitated in pairs outside the detector loads, with
+both signal ends on the left and both supply ends on the right beside the VDD
+rail.
 
 Building and checks
 -------------------
@@ -147,14 +178,18 @@ channel, whose other blocks stay schematic (benches/core_responsivity.sp). The
 core's schematic carries no estimated wire loads, because the extraction
 supplies them.
 
-The drawn core has about 11 fF more at RFIN than the schematic with its wire
-estimate, mostly the brf wiring. The bench's match, tuned on the schematic,
-would then pass only about 2 % of the available power. The core's
-responsivity deck therefore adds a 1.9 nH coil, with 0.1 Ohm in series, beside
-the match's shunt coil, which restores a small-signal estimate of 72 %
-against 67 % for the schematic. The deck uses the noise bench's settling
-windows (60 ns of 35 GHz transient), because the whole channel with the
-drawn core takes about 30 s of CPU a nanosecond at the 0.5 ps step.
+The 35 GHz match in benches/port.inc is tuned for the extracted core at
+typical. Its input there is 0.28 mS in parallel with 6.58 mS of capacitive
+susceptance (the schematic core alone gives 0.34 mS and 3.68 mS), and the
+shunt coil of 0.867 nH leaves the 1.33 mS that the series arm of the Q 15
+section needs. The core then takes 73 % of the available power in a
+small-signal run. Every 35 GHz bench, including the core's own, uses this
+match alone. The core's responsivity deck keeps 20 ns of settling and 8 ns
+windows, which read about 6 % low against longer windows but cost near a
+third of their CPU time.
+
+The channel configuration (signoff/channel.toml) simulates the same extracted
+netlist in every bench through its own entry for the core.
 
 The planted fault tests/faults/npn_pattern_typo.patch draws one RF device of
 the bottom row as a dummy, which LVS must refuse.
