@@ -169,7 +169,9 @@ GDS. The netlist is Magic's extraction from ``signoff extract`` with
 self-heating turned off in every npn13G2 by layout/thermal.py, because the
 extraction drops the schematic's ``selft=0`` and the thermal node then
 returns NaN in the operating point. signoff checks that this netlist matches
-the schematic and holds Magic's capacitance.
+the schematic and holds Magic's capacitance. The extraction runs on a copy of
+signoff/core.toml without its extracted key, because signoff refuses that
+configuration while the netlist is missing or has other ports.
 
 ``signoff run signoff/core.toml`` checks the block in its own analog
 configuration: DRC in the kit's KLayout deck, LVS against cells/core.spice,
@@ -197,8 +199,9 @@ the bottom row as a dummy, which LVS must refuse.
 Results
 -------
 
-From ``signoff run signoff/core.toml -j 2`` at commit 6849bb2, whose last line
-was SIGNOFF PASS. Area is 18210 um2.
+From ``signoff run signoff/core.toml -j 2`` at commit 0401dd4, whose last line
+was SIGNOFF PASS. LVS matched 36 devices and 10 ports, the planted layout fault
+was caught by LVS, and Magic extracted 837 fF of wiring. Area is 25531 um2.
 
 .. list-table::
    :header-rows: 1
@@ -216,13 +219,17 @@ was SIGNOFF PASS. Area is 18210 um2.
      -
      -
    * - Responsivity, extracted core (MV/W, at least 0.3)
-     - 3.91
-     - 1.62
-     - 1.05
-   * - Responsivity, schematic core, for comparison (MV/W)
-     - 3.79
-     - 1.65
-     - 1.08
+     - 9.20
+     - 3.83
+     - 3.39
+   * - Rectified voltage at DETP - DETN (mV)
+     - 7.55
+     - 3.07
+     - 2.89
 
-The schematic figures are the channel configuration's from the README, taken
-with the earlier 45 ns and 15 ns windows and the schematic's wire estimates.
+No mismatch was simulated in this configuration. With the extracted core in
+the channel configuration, ``signoff sim signoff/channel.toml op --corner
+typical`` gave a smallest headroom of 17.7 mV (-40 C, 1.08 V) and a chain gain
+of 111 to 134 over its four supply and temperature points, and the video bench
+gave 2.97 MHz at typical. The other channel benches were not run with the
+extracted core.
