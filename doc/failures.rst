@@ -255,8 +255,8 @@ Match detuned by the drawn input
   match tuned on the schematic, a small-signal estimate put 2 % of the
   available power into the core instead of 67 %. Fix: the base feeds were
   turned so that their brf ends face the array, which took brf from 9.4 to
-  7.3 fF to ground, and the core's responsivity deck adds a 1.9 nH coil beside
-  the match's shunt coil, which brings the estimate back to 72 %.
+  7.3 fF to ground, and the shared match in benches/port.inc is tuned on the
+  extracted core, which brings the estimate to 73 %.
 
 Latch-up distance in a pmos tail
   A pmos variant of the preamplifier, drawn to test the script's table, had
@@ -288,7 +288,8 @@ Coil loop in the retuned match
   The retuning coil was first placed straight beside the match's shunt coil.
   The two coils formed a loop at dc, so the operating point was singular at
   the shunt coil's branch and went on only through ngspice's transient
-  fallback. Fix: 0.1 Ohm in series with the retuning coil.
+  fallback. Fix: 0.1 Ohm in series with the retuning coil. The coil has since
+  been removed, because the shared match is now tuned on the extracted core.
 
 Self-heating back on after extraction
   Magic's netlist of the core carries only nx for each npn13G2, so the
