@@ -255,8 +255,8 @@ Match detuned by the drawn input
   match tuned on the schematic, a small-signal estimate put 2 % of the
   available power into the core instead of 67 %. Fix: the base feeds were
   turned so that their brf ends face the array, which took brf from 9.4 to
-  7.3 fF to ground, and the core's responsivity deck adds a 1.9 nH coil beside
-  the match's shunt coil, which brings the estimate back to 72 %.
+  7.3 fF to ground, and the shared match in benches/port.inc is tuned on the
+  extracted core, which brings the estimate to 73 %.
 
 Latch-up distance in a pmos tail
   A pmos variant of the preamplifier, drawn to test the script's table, had
@@ -288,10 +288,30 @@ Coil loop in the retuned match
   The retuning coil was first placed straight beside the match's shunt coil.
   The two coils formed a loop at dc, so the operating point was singular at
   the shunt coil's branch and went on only through ngspice's transient
-  fallback. Fix: 0.1 Ohm in series with the retuning coil.
+  fallback. Fix: 0.1 Ohm in series with the retuning coil. The coil has since
+  been removed, because the shared match is now tuned on the extracted core.
 
 Self-heating back on after extraction
   Magic's netlist of the core carries only nx for each npn13G2, so the
   schematic's selft=0 was lost and the thermal node returned NaN in the
   operating point again. Fix: layout/thermal.py turns self-heating off in the
   extracted netlist, and signoff/core.toml signs off on that netlist.
+
+Layout extraction refused on a changed port list
+  After the core gained the port VBL, ``signoff extract signoff/core.toml``
+  stopped because the configured extracted netlist still had the old ports,
+  and on a clean build it stops because that netlist does not exist yet, so
+  ``make layout`` could never write it. Fix: the make target extracts through
+  a copy of the configuration without its extracted key.
+
+Bleed well too far from its ties
+  The first bleed row had n-well ties only at its two ends, and the kit's
+  latch-up rule (LU.a) found PMOS active at the row's centre more than 20 um
+  from a tie. Fix: the two inner halves are 2.6 um apart with a VDD tie
+  between them, joined on Metal1 to their own sources.
+
+Tail ties merged with source vias
+  The tail's substrate ties were placed 2.5 um right of each unit's centre,
+  0.19 um from the unit's source pin on the same ground channel, and the two
+  Via3 cuts overlapped into a shape that V3.a refused. Fix: each tie sits over
+  its unit's centre, where no other pin of that channel lies.
