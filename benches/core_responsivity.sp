@@ -1,6 +1,6 @@
 * responsivity at 35 GHz and -40 dBm, with the core drawn and the other blocks as schematics
-* these short windows read about 6 % low against longer ones but keep the cpu time near a third,
-* because the drawn core's transient takes about 30 s of cpu a ns
+* shorter windows than the channel bench's 30 ns and 10 ns, which at typical read 2.7 % low
+* (9.20 against 9.45 MV/W) and took 7.6 minutes of cpu against 8.5
 .include cells/bias.spice
 .include cells/gain2.spice
 .include cells/trimdac.spice

@@ -187,8 +187,9 @@ shunt coil of 0.867 nH leaves the 1.33 mS that the series arm of the Q 15
 section needs. The core then takes 73 % of the available power in a
 small-signal run. Every 35 GHz bench, including the core's own, uses this
 match alone. The core's responsivity deck keeps 20 ns of settling and 8 ns
-windows, which read about 6 % low against longer windows but cost near a
-third of their CPU time.
+windows. At typical they read 9.20 MV/W against 9.45 MV/W with the channel
+bench's 30 ns and 10 ns, 2.7 % low, and the run took 7.6 minutes of CPU
+against 8.5.
 
 The channel configuration (signoff/channel.toml) simulates the same extracted
 netlist in every bench through its own entry for the core.
@@ -231,5 +232,7 @@ No mismatch was simulated in this configuration. With the extracted core in
 the channel configuration, ``signoff sim signoff/channel.toml op --corner
 typical`` gave a smallest headroom of 17.7 mV (-40 C, 1.08 V) and a chain gain
 of 111 to 134 over its four supply and temperature points, and the video bench
-gave 2.97 MHz at typical. The other channel benches were not run with the
-extracted core.
+gave 2.97 MHz at typical. At typical the channel's responsivity bench read
+9.45 MV/W and its noise bench an NEP of 0.88 pW/rtHz. The other channel
+benches, and the channel's other corners, were not run with the extracted
+core.
