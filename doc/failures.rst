@@ -114,14 +114,15 @@ Trim DAC recovers slowly from a large code change
   not the cause: with an operating point that converges, the error 0.5 us
   after a change of code 128 to 64, 64 to 96, 127 to 128 or 128 to 127 is
   below 0.04 step at every corner. The operating point of the whole channel
-  fails at slow_cold because of the comparator latch, and the transient
+  failed at slow_cold, and the transient
   fallback of ngspice runs for 10 us only. The trim reference node carries
   about 24 pF of ladder gate against 1.7 uS and settles with a time constant
   of about 14 us (19 us at slow_cold), so it started the run at 0.34 V
-  instead of 0.54 V, with the DAC at a small fraction of its current. Fix: the
-  trimsettle bench adds 1 TOhm from every node (rshunt), which lets the
-  operating point converge. The calibration and function benches still start
-  from the fallback at slow_cold.
+  instead of 0.54 V, with the DAC at a small fraction of its current. Fix:
+  the failed operating point came from the comparator's floating slow
+  capacitor (the entry "Operating point aborted in one cold sample"), now
+  held at VSS, so every whole-channel bench starts from a converged
+  operating point with the reference settled.
 
 Trim range short of four sigma
   With a unit of ITRIM / 128 the range from code 128 to the nearer end was
@@ -136,15 +137,21 @@ Operating point lost in the cold
   fallback. Two causes were found. The npn13G2 self-heating node returned NaN
   in its temperature limit, and the comparator's NOR latch is bistable while
   the StrongARM rests in reset. Fix: self-heating is off in the detector and
-  reference devices (it is 0.01 K at 1.3 uW a device), and every bench starts
-  the latch from a held low decision by a nodeset.
+  reference devices (it is 0.01 K at 1.3 uW a device). A nodeset on the latch
+  helped only in part, because the real cause was the comparator's slow
+  capacitor (the entry "Operating point aborted in one cold sample"), and it
+  was removed with that fix.
 
 Burst lost in the noise at slow_cold
   The function bench at slow_cold held its code but read the 100 ns burst at
   -50 dBm as -0.04 MV/W. The match is tuned at typical, so the settled
   responsivity there is 1.65 MV/W, and in 100 ns the output reaches about a
-  third of its settled step, which the injected chain noise exceeds. Not fixed
-  yet. The row stands in signoff/pending.
+  third of its settled step, which the injected chain noise exceeds. Fix: a
+  50 ns burst at -35 dBm, read in the 40 ns after it ends, with breakpoints
+  every picosecond while it is on. A 100 ns burst at -40 dBm without them
+  read 0.19 MV/W at typical, because larger steps aliased the 35 GHz, and a
+  30 ns burst at -36 dBm gave only 6.7 standard deviations of the window
+  noise at slow_cold.
 
 Operating point aborted in one cold sample
   Sample 16 at slow_cold aborted its first operating point after the latch
@@ -163,7 +170,8 @@ Decision noise estimate at a stale bandwidth
   The calibration bench took the chain's noise bandwidth from a 1.7 MHz pole,
   the video bandwidth before the preamplifier and gain2 pairs were made
   smaller, so its fast-filter decision noise read 0.74 step at typical instead
-  of 0.97. Fix: the bench uses the 2.9 MHz of the present chain.
+  of 0.97. Fix: the bench uses the bandwidth of the present chain, now 3.2 MHz, and the
+  0.7 us of the present slow filter.
 
 Wide single fingers outside the model range
   A sg13_lv_pmos of 40 um in one finger carried a twelfth of the current of
@@ -315,3 +323,16 @@ Tail ties merged with source vias
   0.19 um from the unit's source pin on the same ground channel, and the two
   Via3 cuts overlapped into a shape that V3.a refused. Fix: each tie sits over
   its unit's centre, where no other pin of that channel lies.
+
+Held offset read with the injected noise on
+  The calibration bench averaged the held output over 1.5 us while the
+  injected chain noise still ran, which added about 4 mV sigma to each
+  offset_after figure. Fix: the injected noise stops at 19.2 us, after DONE,
+  in the calibration and drift benches.
+
+Planted fault lost with the drawn core
+  The circuit fault made the detector's load capacitors ten times too large
+  in the core's schematic. Once the channel simulates the extracted core, a
+  change to that schematic no longer reaches any channel bench. Fix: the fault
+  now makes the gain2 neutralisation capacitors a hundred times too large,
+  which takes the video bandwidth to 0.22 to 0.36 MHz.
