@@ -3,7 +3,7 @@ SAMPLES ?= 0
 JOBS ?= 2
 CONFIG := signoff/channel.toml
 
-.PHONY: all rtl layout picture logic gmid channel check test signoff op trimdac comparator powerup calibration-sweep model-test clean
+.PHONY: all deps rtl layout picture logic gmid channel check test signoff op trimdac comparator powerup calibration-sweep model-test clean
 
 all: rtl layout
 
@@ -20,7 +20,11 @@ build/rtl/sar_cosim.so: rtl/sar.sv rtl/sar_cosim.sv
 
 layout: build/layout/core_extracted.spice
 
-build/layout/core.gds: layout/core.py layout/pcell.py
+# gdstk comes from PyPI
+deps:
+	python3 -m pip install --quiet pytest gdstk
+
+build/layout/core.gds: layout/core.py layout/pcell.py | deps
 	python3 layout/core.py
 
 # extract through a copy of the configuration without its extracted key, because signoff refuses a
@@ -40,28 +44,28 @@ gmid:
 	python3 model/gmid.py model
 
 # the whole channel at one corner: calibration, held code and offset, burst
-channel: rtl
+channel: rtl layout
 	signoff sim $(CONFIG) function --corner $(CORNER) --samples 0
 
-op: rtl
+op: rtl layout
 	signoff sim $(CONFIG) op --corner $(CORNER) --samples $(SAMPLES)
 
-trimdac:
+trimdac: layout
 	signoff sim $(CONFIG) trimdac --corner $(CORNER) --samples $(SAMPLES)
 
-comparator:
+comparator: layout
 	signoff sim $(CONFIG) comparator --corner $(CORNER) --samples $(SAMPLES)
 
 # a calibration from the supply ramp, about ten minutes a run
-powerup: rtl
+powerup: rtl layout
 	signoff sim $(CONFIG) powerup --corner $(CORNER) --samples $(SAMPLES) -j 2
 
 # the calibration over 100 mismatch samples at slow_cold, on seeds that CI never draws
 SWEEP_SEED ?= 7
-calibration-sweep: rtl
+calibration-sweep: rtl layout
 	signoff sim $(CONFIG) calibration --corner slow_cold --samples 100 --seed $(SWEEP_SEED) -j $(JOBS) --out build/sweep/calibration
 
-model-test:
+model-test: deps
 	python3 -m pytest -q tests
 
 signoff: rtl layout
