@@ -8,12 +8,12 @@ revealchannel is the passive detection channel of a Ka-band satellite terminal o
       RFIN
  +------|------------------- core --------------------+
  |  Q_RF x4 ---- DETN --+                             |
- |  Q_DUM x4 --- DETP --+--> preamp --> PREP, PREN ---+--> gain2 --> followers --> VOUTP, VOUTN
- |  Q_REF x4, R_B, R_E  |                             |                              |
+ |  Q_DUM x4 --- DETP --+--> cascoded preamp with     |
+ |  Q_REF x4, R_B, R_E  |    bleed loads -> PREP, PREN +--> gain2 --> followers --> VOUTP, VOUTN
  +----^-----------------|-----------------------------+                              |
       |                 +<-- trimdac <-- CODE, HALF <-- sar <-- DEC <-- comparator <--+
     IREF                                 CLK, RST_N --> sar --> DONE, LIMIT, CKC, SLOW
-          bias (constant-gm) --> tails of preamp, gain2, followers; ITRIM --> trimdac
+          bias (cascoded constant-gm) --> tails, bleeds, sinks; ITRIM --> trimdac
 ```
 
 ## Pins
