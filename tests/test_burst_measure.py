@@ -1,40 +1,20 @@
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
-
-
-def measure_block():
-    text = (ROOT / "benches" / "function.sp").read_text()
-    start = text.index("* held output and the injected output noise")
-    end = text.index("\n", text.index("let burst_snr = step / spread"))
-    return text[start:end]
+from deck import bench_block, simulate
 
 
 def run(tmp_path, case, stop="20.29u"):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join([
-        "* burst step and window noise on a known waveform",
-        (CASES / case).read_text(),
-        ".control",
+    output = simulate(tmp_path, "* burst step and window noise on a known waveform", case, [
         f"tran 0.5n {stop} 0 0.5n",
         "let output = v(VOUTP) - v(VOUTN)",
-        measure_block(),
+        bench_block("function.sp", "* held output and the injected output noise", "let burst_snr = step / spread"),
         'echo "spread = $&spread"',
         'echo "step = $&step"',
         'echo "snr = $&burst_snr"',
         'echo "rv = $&burst"',
-        ".endc",
-        ".end",
-        "",
-    ]))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
+    ])
     values = {name: float(value) for name, value in re.findall(r"^(spread|step|snr|rv) = (\S+)$", output, re.M)}
     return output, values
 

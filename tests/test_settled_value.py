@@ -1,38 +1,17 @@
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
-
-
-def settled_block():
-    text = (ROOT / "benches" / "rf.inc").read_text()
-    start = text.index("* the including deck sets")
-    end = text.index("\n", text.index("let settled = third"))
-    return text[start:end]
+from deck import bench_block, simulate
 
 
 def run(tmp_path, case):
-    source = (CASES / case).read_text()
-    deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join([
-        "* settled value on a known waveform",
-        source,
-        ".control",
+    output = simulate(tmp_path, "* settled value on a known waveform", case, [
         "set rf_start = 45e-9",
         "set rf_window = 15e-9",
-        settled_block(),
+        bench_block("rf.inc", "* the including deck sets", "let settled = third"),
         'echo "settled = $&settled"',
-        ".endc",
-        ".end",
-        "",
-    ]))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
+    ])
     found = re.search(r"^settled = (\S+)$", output, re.M)
     return output, float(found.group(1)) if found else None
 
