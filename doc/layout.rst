@@ -200,7 +200,7 @@ the bottom row as a dummy, which LVS must refuse.
 Results
 -------
 
-From ``signoff run signoff/core.toml -j 2`` at commit 0401dd4, whose last line
+From ``signoff run signoff/core.toml -j 2`` at commit 8d643cb, whose last line
 was SIGNOFF PASS. LVS matched 36 devices and 10 ports, the planted layout fault
 was caught by LVS, and Magic extracted 837 fF of wiring. Area is 25531 um2.
 
