@@ -336,3 +336,13 @@ Planted fault lost with the drawn core
   change to that schematic no longer reaches any channel bench. Fix: the fault
   now makes the gain2 neutralisation capacitors a hundred times too large,
   which takes the video bandwidth to 0.22 to 0.36 MHz.
+
+Calibration stopped in two samples of the extracted core
+  With the drawn core in the channel, the calibration transient of
+  slow_cold sample 20 and fast_hot sample 6 stopped at its first clock edge
+  (0.5 us) with "timestep too small" in a dummy npn13G2, after the operating
+  point had reported a singular matrix at the joint of the two segments of the
+  reference's R_E. Neither the default trtol nor a larger itl4 helped. Fix:
+  1 TOhm from every node (rshunt) in the channel configuration, with which the
+  sample runs; a gmin of 1e-13 also worked. It draws 1 pA at 1 V, under a
+  thousandth of the trim unit.
