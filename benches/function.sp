@@ -1,9 +1,9 @@
-* whole channel: calibrate, hold, detect a 35 GHz burst of 50 ns at -35 dBm
+* whole channel: calibrate, hold, detect a 35 GHz burst of 50 ns at -34 dBm
 .include cells/channel.spice
 .include benches/port.inc
 .include benches/whole.inc
 xdut VDD 0 RFIN IREF VOUTP VOUTN DEC CKC SLOW HALF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 DETP DETN channel
-.param prf = 3.162e-7
+.param prf = 3.981e-7
 .param vpeak = {sqrt(8 * 50 * prf)}
 .param burst_start = 20.2u
 .param burst_length = 50n

@@ -24,13 +24,14 @@ rckc ckc 0 1k
 rslow slow 0 1k
 .options method=gear reltol=1e-4
 
-.save @n.xdut.xcore.xmt.nsg13_hv_nmos[ids] @n.xdut.xgain.xmt.nsg13_hv_nmos[ids]
+.save @n.xdut.xbias.xm6.nsg13_hv_nmos[ids] @n.xdut.xgain.xmt.nsg13_hv_nmos[ids]
 .control
 tran 10n 30u 0 20n uic
-meas tran preamp_tail avg @n.xdut.xcore.xmt.nsg13_hv_nmos[ids] from=25u to=30u
+meas tran tail_unit avg @n.xdut.xbias.xm6.nsg13_hv_nmos[ids] from=25u to=30u
 meas tran gain_tail avg @n.xdut.xgain.xmt.nsg13_hv_nmos[ids] from=25u to=30u
-* the preamp tail is a copy of the reference, 20 uA or two IREF by design
-let bias_ratio = preamp_tail / 20u
+* the preamp tail is ten copies of the reference unit, about two IREF by design; the unit is
+* read in the bias block, because the extracted core renumbers its devices
+let bias_ratio = 10 * tail_unit / 20u
 echo "bias_ratio = $&bias_ratio"
 .endc
 .end

@@ -345,4 +345,20 @@ Calibration stopped in two samples of the extracted core
   reference's R_E. Neither the default trtol nor a larger itl4 helped. Fix:
   1 TOhm from every node (rshunt) in the channel configuration, with which the
   sample runs; a gmin of 1e-13 also worked. It draws 1 pA at 1 V, under a
-  thousandth of the trim unit.
+  thousandth of the trim unit. Not fixed in full: with rshunt, typical
+  sample 3 now stops at 10.5 us with "timestep too small" (cause unrecorded
+  by ngspice), where it had run before. The same deck runs to the end with
+  trtol 1 in place of 7, or with gmin 1e-13 in place of rshunt, so the
+  extracted core leaves the calibration transient close to the solver's
+  limits. The row stands in signoff/pending.
+
+Burst read low with the drawn core
+  With the channel on the extracted core and the match retuned for it, the
+  50 ns burst read 0.309 MV/W at 9.8 standard deviations of the window noise
+  at -35 dBm and 0.295 MV/W at 11.8 at -34 dBm at typical, and 0.22 MV/W at
+  slow_cold, where the schematic core had given 0.95 and 0.63 MV/W. The
+  responsivity bench, trapezoidal at the same 1 ps steps, reads 9.45 MV/W
+  settled, so the loss is in the function bench. The suspected cause is gear
+  integration, whose damping of a resonance grows with its Q, at the match's
+  node, whose stored energy rose with the drawn input's extra capacitance.
+  Not fixed yet; the function rows stand in signoff/pending.

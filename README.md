@@ -34,27 +34,32 @@ RST_N must stay low for at least 100 us after VDD and IREF are valid, because th
 
 ## Results
 
-Figures from `bash .ci/run` (`signoff run signoff/channel.toml`) on a clean clone at commit 286a0c8, 2026-12-19, whose last line was SIGNOFF OPEN: everything that failed stands in signoff/pending. Every figure of that run comes from the schematic, and the Python model is not built yet.
+Figures from `bash .ci/run` on a clean clone at commit b7e26bc, 2026-12-20, with an empty HOME. Every channel figure comes from the channel with the drawn core extracted (capacitance only) and the other blocks as schematics. That run ended in SIGNOFF FAIL on the channel configuration, so the core configuration did not run in it: one calibration sample stopped in ngspice, the function bench missed at typical and slow_cold, and the start-up bench probed a device that the extracted core no longer has. The start-up probe and the function burst level were then changed, and both benches were rerun alone at every corner at commit FINALCOMMIT (`signoff sim signoff/channel.toml function startup`), which gave the two rows in the table. Rows not met, and parts not built yet, stand in signoff/pending.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Responsivity at 35 GHz, -40 dBm (MV/W) | at least 0.3 | 3.79 | 1.65 | 1.08 |
-| NEP at 100 kHz (pW/rtHz) | at most 50, stretch 20 | 0.93 | 2.17 | 2.88 |
-| Video bandwidth (MHz) | at least 1 | 2.90 | 2.68 | 3.12 |
-| Offset after calibration, 20 samples (mV) | -40 to 40 | -8.0 to 7.7 | -10.6 to 31.7 (19 runs, one gave no value, open) | -6.1 to 6.5 |
-| Offset before calibration at DETP - DETN, sigma of 20 samples (mV) | reported | 2.65 | 2.25 | 2.97 |
+| Responsivity at 35 GHz, -40 dBm (MV/W) | at least 0.3 | 9.45 | 3.91 | 3.42 |
+| NEP at 100 kHz (pW/rtHz) | at most 50, stretch 20 | 0.88 | 2.06 | 2.31 |
+| Video bandwidth (MHz) | at least 1 | 2.97 | 2.85 | 3.08 |
+| Offset after calibration, 20 samples (mV) | -40 to 40 | -20.7 to 17.9 (sample 3 stopped in ngspice, open) | -17.1 to 17.4 | -19.5 to 19.2 |
+| Offset before calibration at DETP - DETN, sigma of the samples (mV) | reported | 4.29 | 3.51 | 4.69 |
 | Calibration time after reset release (us) | at most 20 | 17.75 | 17.75 | 17.75 |
-| Supply current in hold (uA) | at most 150 at typical | 77.9 | 60.6 | 101.4 |
-| Offset drift -40 to 85 C after a 27 C calibration, 10 samples (mV) | stretch, -40 to 40 | -25.0 to 23.2 | | |
-| Whole channel calibrates, holds and detects a burst | works = 1 | 1 (burst 1.11 MV/W) | 0 (burst -0.04 MV/W, open) | 1 (burst 0.51 MV/W) |
-| Bias start-up, preamp tail over 2 IREF | at least 0.5 | 0.88 | 0.53 | 1.36 |
-| Smallest headroom margin (mV, project row) | at least 0 | 87.2 | 2.9 | 28.3 |
-| Trim DAC mid-scale transition, sigma of 20 samples (steps, project row) | at most 0.15 | 0.149 | | |
+| Supply current in hold (uA) | at most 150 at typical | 91.0 | 71.1 | 115.3 |
+| Offset drift -40 to 85 C after a 27 C calibration, 10 samples (mV) | stretch, -40 to 40 | -70.9 to 52.4 (5 of 20 outside) | | |
+| Whole channel calibrates, holds and detects a burst | works = 1 | 0 (burst 0.295 MV/W, 11.8 noise sigma, open) | 0 (0.216 MV/W, 9.0 sigma, open) | 1 (0.456 MV/W, 18.4 sigma) |
+| Bias start-up, preamp tail over 2 IREF | at least 0.5 | 1.06 | 0.72 | 1.47 |
+| Chain gain, 4 supply and temperature points a corner (project row) | 100 to 150 | 111.4 to 133.8 | 110.4 to 134.5 | 113.4 to 133.4 |
+| Smallest headroom margin, same points (mV, project row) | at least 0 | 17.7 | 2.2 | 31.8 |
+| Trim DAC mid-scale transition, sigma of 20 samples (steps, project row) | at most 0.15 | 0.148 | | |
+| Trim DAC error 0.5 us after a code change (steps, project row) | at most 0.1 | 0.003 | 0.001 | 0.025 |
+| Trim range from code 128 (mV, project row) | at least 19.6 | 28.5 | 21.4 | 31.3 |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
 
-The drawn core's own configuration passed whole (`signoff run signoff/core.toml -j 2` in a working tree at commit 6849bb2, last line SIGNOFF PASS): zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the responsivity row on the extracted core inside the schematic channel at 3.91 MV/W (typical), 1.62 (slow_cold) and 1.05 (fast_hot), against at least 0.3. That deck retunes the bench's match for the drawn input (doc/layout.rst). The channel configuration still simulates the core's schematic.
+The chain gain is about 121 at typical. The planted circuit fault (gain2 neutralisation capacitors a hundred times too large) failed video_bandwidth, as it must. The channel configuration took 30.9 minutes on 8 cores and 206 core-minutes (user 205.4, system 0.8), more than the 150 that a 2-core machine allows. The core configuration adds about 25 core-minutes more for its three 35 GHz transients, from its own run below.
 
-The chain gain is about 53 at typical (47 at fast_hot, 56 at slow_cold), less than the plan's 125: with resistive loads from VDD, more gain would take the preamplifier pair out of saturation at fast_hot. The responsivity, noise and offset limits hold at this gain. Rows not met yet, and parts not built yet, are listed in signoff/pending.
+The drawn core's configuration passed whole (`signoff run signoff/core.toml -j 2` on the present core and layout, at commit f60156c, last line SIGNOFF PASS): zero DRC errors, an LVS match of 36 devices and 10 ports, the planted layout fault caught by LVS, and the responsivity row on the extracted core at 9.20 MV/W (typical), 3.83 (slow_cold) and 3.39 (fast_hot), against at least 0.3.
+
+`make calibration-sweep` ran the calibration bench on 100 mismatch samples at slow_cold with seed 7 (samples 70001 to 70100, none of them CI's) at commit 36f5faa, with the core's schematic and the injected noise still on while the held offset was read. Every sample held its offset within -21.1 to +20.9 mV, and none failed. The offset before calibration had a sigma of 4.31 mV (-11.8 to +9.1 mV), and the held codes ran from 61 to 182.
 
 ## Using it
 
