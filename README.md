@@ -34,7 +34,7 @@ RST_N must stay low for at least 100 us after VDD and IREF are valid, because th
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone at commit b7e26bc, 2026-12-20, with an empty HOME. Every channel figure comes from the channel with the drawn core extracted (capacitance only) and the other blocks as schematics. That run ended in SIGNOFF FAIL on the channel configuration, so the core configuration did not run in it: one calibration sample stopped in ngspice, the function bench missed at typical and slow_cold, and the start-up bench probed a device that the extracted core no longer has. The start-up probe and the function burst level were then changed, and both benches were rerun alone at every corner at commit FINALCOMMIT (`signoff sim signoff/channel.toml function startup`), which gave the two rows in the table. Rows not met, and parts not built yet, stand in signoff/pending.
+Figures from `bash .ci/run` on a clean clone at commit b7e26bc, 2026-12-20, with an empty HOME. Every channel figure comes from the channel with the drawn core extracted (capacitance only) and the other blocks as schematics. That run ended in SIGNOFF FAIL on the channel configuration, so the core configuration did not run in it: one calibration sample stopped in ngspice, the function bench missed at typical and slow_cold, and the start-up bench probed a device that the extracted core no longer has. The start-up probe and the function burst level were then changed, and both benches were rerun alone at every corner at commit 916097c (`signoff sim signoff/channel.toml function startup`), which gave the two rows in the table. Rows not met, and parts not built yet, stand in signoff/pending.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
