@@ -45,7 +45,7 @@ Figures from `bash .ci/run` on a clean clone at commit b7e26bc, 2026-12-20, with
 | Offset before calibration at DETP - DETN, sigma of the samples (mV) | reported | 4.29 | 3.51 | 4.69 |
 | Calibration time after reset release (us) | at most 20 | 17.75 | 17.75 | 17.75 |
 | Supply current in hold (uA) | at most 150 at typical | 91.0 | 71.1 | 115.3 |
-| Offset drift -40 to 85 C after a 27 C calibration, 10 samples (mV) | stretch, -40 to 40 | -70.9 to 52.4 (5 of 20 outside) | | |
+| Offset drift -40 to 85 C after a 27 C calibration, 10 samples (mV) | stretch, -40 to 40 | -70.9 to 52.4 (5 of its 20 values, two a sample, outside) | | |
 | Whole channel calibrates, holds and detects a burst | works = 1 | 0 (burst 0.295 MV/W, 11.8 noise sigma, open) | 0 (0.216 MV/W, 9.0 sigma, open) | 1 (0.456 MV/W, 18.4 sigma) |
 | Bias start-up, preamp tail over 2 IREF | at least 0.5 | 1.06 | 0.72 | 1.47 |
 | Chain gain, 4 supply and temperature points a corner (project row) | 100 to 150 | 111.4 to 133.8 | 110.4 to 134.5 | 113.4 to 133.4 |
