@@ -55,7 +55,7 @@ Figures from `bash .ci/run` on a clean clone at commit b7e26bc, 2026-12-20, with
 | Trim range from code 128 (mV, project row) | at least 19.6 | 28.5 | 21.4 | 31.3 |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
 
-The chain gain is about 121 at typical. The planted circuit fault (gain2 neutralisation capacitors a hundred times too large) failed video_bandwidth, as it must. The channel configuration took 30.9 minutes on 8 cores and 206 core-minutes (user 205.4, system 0.8), more than the 150 that a 2-core machine allows. The core configuration adds about 25 core-minutes more for its three 35 GHz transients, from its own run below.
+The chain gain is about 121 at typical. The planted circuit fault (gain2 neutralisation capacitors a hundred times too large) failed video_bandwidth, as it must. A second clean-clone run at commit 5a880dc, with the same circuits and benches as this README's commit, ended with exit 0: SIGNOFF OPEN on the channel, every failure on a pending row, and SIGNOFF PASS on the core. It took 38.1 minutes on 8 cores and 232 core-minutes (user 231.1, system 1.0), more than the 150 that a 2-core machine allows.
 
 The drawn core's configuration passed whole (`signoff run signoff/core.toml -j 2` on the present core and layout, at commit f60156c, last line SIGNOFF PASS): zero DRC errors, an LVS match of 36 devices and 10 ports, the planted layout fault caught by LVS, and the responsivity row on the extracted core at 9.20 MV/W (typical), 3.83 (slow_cold) and 3.39 (fast_hot), against at least 0.3.
 
