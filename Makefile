@@ -3,7 +3,7 @@ SAMPLES ?= 0
 JOBS ?= 2
 CONFIG := signoff/channel.toml
 
-.PHONY: all deps rtl layout picture logic flow gmid channel check test signoff op trimdac comparator powerup calibration-sweep crossings model-test clean
+.PHONY: all deps rtl layout picture plots logic flow gmid channel check test signoff op trimdac comparator powerup calibration-sweep crossings model-test clean
 
 all: rtl layout
 
@@ -36,6 +36,14 @@ build/layout/core_extracted.spice: build/layout/core.gds cells/core.spice layout
 
 picture: build/layout/core.gds
 	klayout -zz -r layout/picture.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
+
+# the datasheet's plots and results table from the signoff run in RUN at COMMIT (matplotlib from PyPI)
+RUN ?= build/signoff
+plots: rtl
+	test -n "$(COMMIT)"
+	python3 -m pip install --quiet matplotlib
+	python3 doc/plots.py $(RUN)/channel/spec
+	python3 doc/results.py $(RUN) $(COMMIT)
 
 logic:
 	bash rtl/tb/run_logic.sh build/logic

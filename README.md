@@ -74,7 +74,7 @@ Two commands set up and check a fresh machine of this project's kind (with ngspi
 
 `signoff` is a required tool. It is the project's sign-off command and is installed on every machine of this kind. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints.
 
-Other targets: `make op CORNER=slow_cold` prints the headroom of every chain node, `make trimdac SAMPLES=20` the trim DAC's steps and mid-scale transition, `make comparator` the comparator's offset, decision time and filter, `make logic` the search logic's benches, `make flow` takes the search logic through the kit's OpenROAD flow, `make crossings` runs the short benches with the passives and the transistors at opposite corners, and `make gmid` regenerates the gm/ID tables in model/. `make layout` draws the core into build/layout/core.gds (gdstk from PyPI, KLayout for the kit's PCells), and `signoff run signoff/core.toml` checks it with DRC, LVS and its extracted responsivity. doc/layout.rst describes the drawing.
+Other targets: `make op CORNER=slow_cold` prints the headroom of every chain node, `make trimdac SAMPLES=20` the trim DAC's steps and mid-scale transition, `make comparator` the comparator's offset, decision time and filter, `make logic` the search logic's benches, `make flow` takes the search logic through the kit's OpenROAD flow, `make crossings` runs the short benches with the passives and the transistors at opposite corners, `make plots RUN=DIR COMMIT=HASH` redraws the datasheet's plots and its results table from the signoff run in DIR (the build/signoff folder of a clean clone) made at HASH, and `make gmid` regenerates the gm/ID tables in model/. `make layout` draws the core into build/layout/core.gds (gdstk from PyPI, KLayout for the kit's PCells), and `signoff run signoff/core.toml` checks it with DRC, LVS and its extracted responsivity. doc/layout.rst describes the drawing.
 
 ## Layout of the repository
 
