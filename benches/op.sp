@@ -36,7 +36,8 @@ let follower_sink = v(voutp) - 0.15
 let bias_mirror = v(xdut.xbias.x2) - v(xdut.xbias.src) - 4 * thermal
 let bias_source = supply_volts - v(xdut.xbias.y4) - 0.15
 let bias_cascode = v(xdut.xbias.y4) - v(xdut.xbias.g1c) - 4 * thermal
-let margins = vector(12)
+* a margin left unset by an error reads -1 V, so it cannot hide in the minimum
+let margins = vector(12) * 0 - 1
 let margins[0] = iref_pin
 let margins[1] = junction
 let margins[2] = preamp_tail

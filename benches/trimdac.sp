@@ -88,16 +88,11 @@ let difference = (v(detp) - v(detn)) * 1e6
 set detector_half = "$&difference"
 
 * output resistance at code 255, from 1 uA more collector current on DETP
+* one sweep keeps both readings as full vectors, because a current kept in a string has only
+* six digits, about 10 pA near 1 uA
 alter vhalf dc = 0
-alter icollp dc = 11u
-op
-let moved = v(detp)
-set moved_v = "$&moved"
-let moved = i(vmeterp)
-set moved_i = "$&moved"
-alter icollp dc = 10u
-op
-let rout = ($moved_v - v(detp)) / ($moved_i - i(vmeterp)) * 1e-6
+dc icollp 10u 11u 1u
+let rout = (v(detp)[1] - v(detp)[0]) / (i(vmeterp)[1] - i(vmeterp)[0]) * 1e-6
 
 let step = ($detector_0 - $detector_255) / 255
 * parentheses keep a negative value from reading as a subtraction

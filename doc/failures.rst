@@ -423,3 +423,10 @@ Start-up from a 1 ms ramp at slow_cold
   slow_cold. A 300 us ramp there, and 1 ms ramps at typical and fast_hot,
   gave the 10 us figures. Not fixed; bias-slow-ramp stands in
   signoff/pending.
+
+Trim DAC output resistance read to six digits
+  The trimdac bench kept the DETP current of its first operating point in a
+  string, which ngspice writes to six digits, 10 pA apart near 1 uA, against
+  the 10 to 15 pA that 1 uA more collector current moves it. Its known-answer
+  test read 1626 MOhm for 2000 MOhm. Fix: one dc sweep of the collector
+  source keeps both readings as vectors, and the test reads 2000 MOhm.

@@ -1,0 +1,17 @@
+* detp - detn = 20 mV - 200 uV per code with bit 7 worth 120 codes, through a pole of 300 ns with bit 7 set and 60 ns without
+.subckt channel vdd vss rfin iref voutp voutn dec ckc slow half code0 code1 code2 code3 code4 code5 code6 code7 detp detn
+rrfin rfin vss 50
+riref iref vss 10k
+rvoutp voutp vss 10k
+rvoutn voutn vss 10k
+rdec dec vss 10k
+
+* trim dac
+btarget target vss v = 20m - 200u*(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)
++ + 32*v(code5) + 64*v(code6) + 120*v(code7))/v(vdd)
+
+* detector pole
+bpole vss detp i = (v(target) + v(detn) - v(detp))/(v(code7) > 0.6 ? 3k : 600)
+cpole detp detn 100p
+vdetn detn vss 10m
+.ends channel

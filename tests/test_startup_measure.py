@@ -1,0 +1,48 @@
+import re
+
+import pytest
+
+from deck import CASES, bench_block, simulate
+
+
+def run(tmp_path, case):
+    # the bench's own ramp node goes under the case, and the absolute path passes through CASES unchanged
+    netlist = tmp_path / case
+    netlist.write_text((CASES / case).read_text() + bench_block("startup.sp", "vramp", "rramp") + "\n")
+
+    # a behavioural circuit has no kit transistors, so node voltages stand in for their drain currents
+    measure = bench_block("startup.sp", "* the currents are read", 'echo "bias_ratio')
+    measure = measure.replace("@n.xdut.xbias.xm6.nsg13_hv_nmos[ids]", "v(unit_current)")
+    measure = measure.replace("@n.xdut.xgain.xmt.nsg13_hv_nmos[ids]", "v(gain_current)")
+    assert "@n." not in measure
+
+    output = simulate(tmp_path, "* tail current window after a known ramp", netlist, [measure])
+    values = {}
+    for name, value in re.findall(r"^(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", output, re.M):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            values[name] = value
+    return output, values
+
+
+def failed(output):
+    return re.search(r"\berror\b", output, re.I) is not None
+
+
+@pytest.mark.parametrize("case, ramp, window_average", [("startup_ramp_4u.cir", 4e-6, 2.3e-6),
+                                                         ("startup_ramp_30u.cir", 30e-6, 2.2e-6)])
+def test_window_follows_the_ramp(tmp_path, case, ramp, window_average):
+    output, values = run(tmp_path, case)
+    assert not failed(output), output
+    window = re.search(r"^tail_unit\s*=\s*\S+ from=\s*(\S+) to=\s*(\S+)", output, re.M)
+    assert window, output
+    assert float(window.group(1)) == pytest.approx(ramp + 15e-6, rel=1e-6), output
+    assert float(window.group(2)) == pytest.approx(ramp + 20e-6, rel=1e-6), output
+    assert values["bias_ratio"] == pytest.approx(10 * window_average / 20e-6, rel=2e-3), output
+
+
+def test_missing_ramp_fails(tmp_path):
+    output, values = run(tmp_path, "startup_no_ramp.cir")
+    assert failed(output), output
+    assert not isinstance(values.get("bias_ratio"), float), output
