@@ -17,8 +17,9 @@ let edge3 = $rf_start + 3 * $rf_window
 set edge1 = $&edge1
 set edge2 = $&edge2
 set edge3 = $&edge3
-* 1 ps steps read the rectified voltage 0.6 % under 0.5 ps at 40 ns, and 2 ps 37 % under,
-* because the trapezoidal rule detunes the match of loaded q 15 as the step grows
+* the trapezoidal rule detunes the match of loaded q 15 as the step grows (2 ps read 37 % low
+* before the drive was set for the step), so the step is fixed at the 1 ps that benches/rf.inc
+* sets its drive frequency for
 tran 1p $edge3 $rf_start 1p
 let rectified = v(detp) - v(detn)
 

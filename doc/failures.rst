@@ -430,3 +430,28 @@ Trim DAC output resistance read to six digits
   the 10 to 15 pA that 1 uA more collector current moves it. Its known-answer
   test read 1626 MOhm for 2000 MOhm. Fix: one dc sweep of the collector
   source keeps both readings as vectors, and the test reads 2000 MOhm.
+
+35 GHz transients answered at 35.14 GHz
+  The 35 GHz benches run the trapezoidal rule at fixed 1 ps steps, which
+  answers a drive at f as the circuit would at tan(pi f h) / (pi h), here
+  35.14 GHz. With the match tuned at typical and detuned elsewhere, a -50 dBm
+  drive gave a junction swing 6.9 % over the .ac figure at fast_hot (match
+  peak near 36.4 GHz) and 2.0 % under it at typical, so the transistors'
+  responsivity at fast_hot read about 14 % high. At 0.5 ps the fast_hot
+  swing was 1.6 % over, a quarter as expected. Fix: benches/rf.inc drives
+  at atan(pi 35 GHz h) / (pi h), 34.86 GHz for 1 ps, at which the steps
+  answer at 35 GHz. The swing then reads 0.4 % under .ac at both corners.
+  The function bench integrates with gear, which this does not correct.
+
+Model short of the transistors, base current and integration step
+  Two causes of the model's shortfall were taken out in turn. The 35 GHz
+  transients answered at 35.14 GHz (the entry above), which had put the
+  transistors' figure 13 % high at fast_hot and 13 % low at slow_cold. With
+  the drive set for the step, the model read 12.0 %, 19.2 % and 13.1 % under
+  the transistors at typical, slow_cold and fast_hot. The model then took
+  the fall of the RF group's DC base current from a run of one device driven
+  at its base (model/device.sp), through the transimpedance from the RF base
+  to DETP - DETN, which gave 10.4 %, 15.0 % and 8.1 %. In the channel the
+  group's base current falls by about 37 nA at -40 dBm at typical, from the
+  base feed's voltages in a transient, where the single device predicts
+  11 nA. Not fixed; model_agreement stands in signoff/pending.
