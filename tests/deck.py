@@ -1,3 +1,4 @@
+import re
 import subprocess
 from pathlib import Path
 
@@ -13,9 +14,42 @@ def bench_block(bench, first, last):
     return text[start:end]
 
 
-def simulate(tmp_path, title, case, control):
-    """Runs a known waveform from tests/cases with the given control lines, returns what ngspice printed."""
+def run_deck(tmp_path, lines):
+    """Writes the lines as one deck, runs it in batch mode, returns what ngspice printed."""
     deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join([title, (CASES / case).read_text(), ".control", *control, ".endc", ".end", ""]))
+    deck.write_text("\n".join([*lines, ""]))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     return result.stdout + result.stderr
+
+
+def simulate(tmp_path, title, case, control):
+    """Runs a known waveform from tests/cases with the given control lines, returns what ngspice printed."""
+    return run_deck(tmp_path, [title, (CASES / case).read_text(), ".control", *control, ".endc", ".end"])
+
+
+def printed(output):
+    """The "name = value" lines of a run, as numbers where they read as one and as text where not."""
+    values = {}
+    for name, value in re.findall(r"^(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", output, re.M):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            values[name] = value
+    return values
+
+
+def failed(output):
+    return re.search(r"\berror\b", output, re.I) is not None
+
+
+def read_figures(output, names):
+    """The named "name = value" lines of a run, as numbers, None where a value does not read as one."""
+    found = dict(re.findall(r"^(\w+) = (.*)$", output, re.M))
+    values = {}
+    for name in names:
+        if name in found:
+            try:
+                values[name] = float(found[name])
+            except ValueError:
+                values[name] = None
+    return values

@@ -1,14 +1,12 @@
 import re
-import subprocess
 
 import pytest
 
-from deck import CASES, bench_block
+from deck import CASES, bench_block, run_deck
 
 
 def run(tmp_path, search, code, stop="20.4u"):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join([
+    output = run_deck(tmp_path, [
         "* calibration offsets, time, supply and code on known waveforms",
         (CASES / search).read_text(),
         (CASES / code).read_text(),
@@ -17,10 +15,7 @@ def run(tmp_path, search, code, stop="20.4u"):
         bench_block("calibration.sp", "let detector = v(DETP) - v(DETN)", 'echo "code = $&code"'),
         ".endc",
         ".end",
-        "",
-    ]))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
+    ])
     values = dict(re.findall(r"^(offset_before|offset_after|time|supply|code) = (.*)$", output, re.M))
     return output, values
 

@@ -1,39 +1,25 @@
 import math
-import re
-import subprocess
 
 import pytest
 
-from deck import CASES, bench_block
+from deck import CASES, bench_block, read_figures, run_deck
 
 FIGURES = ["offset_mv", "hysteresis_mv", "decision_ns", "hold_ok", "settle_fast_ns", "first_fine_error_mv",
            "tau_slow_us", "idle_current_na"]
 SOURCE = 5e-9
 
 
-def number(text):
-    try:
-        return float(text)
-    except ValueError:
-        return None
-
-
 def run(tmp_path, case):
     # the bench's own sources, both runs and their control lines drive a fake comparator
-    deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join([
+    output = run_deck(tmp_path, [
         "* comparator figures on a known comparator",
         ".param vdd = 1.2",
         (CASES / case).read_text(),
         bench_block("comparator.sp", "* common mode follows", 'echo "idle_current_na'),
         ".endc",
         ".end",
-        "",
-    ]))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    found = dict(re.findall(r"^(\w+) = (.*)$", output, re.M))
-    return output, {name: number(found[name]) for name in FIGURES if name in found}
+    ])
+    return output, read_figures(output, FIGURES)
 
 
 # known comparator

@@ -1,14 +1,12 @@
 import re
-import subprocess
 
 import pytest
 
-from deck import CASES, bench_block
+from deck import CASES, bench_block, run_deck
 
 
 def run(tmp_path, code):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join([
+    output = run_deck(tmp_path, [
         "* held-code offset drift on a known temperature coefficient",
         (CASES / "drift_load.cir").read_text(),
         (CASES / code).read_text(),
@@ -19,10 +17,7 @@ def run(tmp_path, code):
         bench_block("drift.sp", "let output = v(VOUTP) - v(VOUTN)", 'echo "offset_drift = $&hot"'),
         ".endc",
         ".end",
-        "",
-    ]))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
+    ])
     return output, re.findall(r"^(code|offset_drift) = (.*)$", output, re.M)
 
 

@@ -1,9 +1,8 @@
 import math
-import re
 
 import pytest
 
-from deck import bench_block, simulate
+from deck import bench_block, failed, printed, simulate
 
 BOLTZMANN = 1.380649e-23
 
@@ -14,17 +13,7 @@ def run(tmp_path, case, rv="2.5"):
         *setting,
         bench_block("noise.sp", "save all", 'echo "nep'),
     ])
-    values = {}
-    for name, value in re.findall(r"^(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", output, re.M):
-        try:
-            values[name] = float(value)
-        except ValueError:
-            values[name] = value
-    return output, values
-
-
-def failed(output):
-    return re.search(r"\berror\b", output, re.I) is not None
+    return output, printed(output)
 
 
 def thermal_density(ohms, celsius=27):

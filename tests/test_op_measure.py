@@ -1,8 +1,7 @@
-import re
 
 import pytest
 
-from deck import CASES, bench_block, simulate
+from deck import CASES, bench_block, failed, printed, simulate
 
 MARGINS = ["iref_pin", "junction", "preamp_tail", "preamp_pair", "preamp_cascode", "preamp_bleed", "gain_tail",
            "gain_pair", "follower_sink", "bias_mirror", "bias_source", "bias_cascode"]
@@ -21,17 +20,7 @@ def run(tmp_path, case):
         bench_block("op.sp", "let supply_volts", 'echo "headroom'),
         bench_block("op.sp", "ac dec 5 100 10k", "meas ac chain_gain"),
     ])
-    values = {}
-    for name, value in re.findall(r"^(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", output, re.M):
-        try:
-            values[name] = float(value)
-        except ValueError:
-            values[name] = value
-    return output, values
-
-
-def failed(output):
-    return re.search(r"\berror\b", output, re.I) is not None
+    return output, printed(output)
 
 
 def expected_margins(n1p, y4):

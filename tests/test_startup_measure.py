@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from deck import CASES, bench_block, simulate
+from deck import CASES, bench_block, failed, printed, simulate
 
 
 def run(tmp_path, case):
@@ -17,17 +17,7 @@ def run(tmp_path, case):
     assert "@n." not in measure
 
     output = simulate(tmp_path, "* tail current window after a known ramp", netlist, [measure])
-    values = {}
-    for name, value in re.findall(r"^(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", output, re.M):
-        try:
-            values[name] = float(value)
-        except ValueError:
-            values[name] = value
-    return output, values
-
-
-def failed(output):
-    return re.search(r"\berror\b", output, re.I) is not None
+    return output, printed(output)
 
 
 @pytest.mark.parametrize("case, ramp, window_average", [("startup_ramp_4u.cir", 4e-6, 2.3e-6),

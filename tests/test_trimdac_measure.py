@@ -1,17 +1,15 @@
 import re
-import subprocess
 
 import pytest
 
-from deck import CASES, bench_block
+from deck import CASES, bench_block, run_deck
 
 FIGURES = ("step_uv", "midscale_error_steps", "dnl_max_steps", "range_mv", "half_steps", "supply_na", "unit_na",
            "itrim_headroom_mv", "leakage_pa", "rout_mohm")
 
 
 def run(tmp_path, loads, planted):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join([
+    output = run_deck(tmp_path, [
         "* trimdac figures on an ideal ladder with planted carry errors",
         (CASES / loads).read_text(),
         (CASES / "trimdac_ladder.cir").read_text(),
@@ -21,10 +19,7 @@ def run(tmp_path, loads, planted):
         bench_block("trimdac.sp", "let itrim_value", 'echo "rout_mohm = $&rout"'),
         ".endc",
         ".end",
-        "",
-    ]))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
+    ])
     values = {}
     for name, value in re.findall(r"^(\w+) = (.*)$", output, re.M):
         if name in FIGURES:

@@ -1,39 +1,25 @@
 import math
-import re
-import subprocess
 
 import pytest
 
-from deck import CASES, bench_block
+from deck import CASES, bench_block, read_figures, run_deck
 
 FIGURES = ["step_uv", "range_mv", "error_128_64_steps", "error_64_96_steps", "error_127_128_steps",
            "error_128_127_steps", "settling_steps"]
 ERRORS = FIGURES[2:6]
 
 
-def number(text):
-    try:
-        return float(text)
-    except ValueError:
-        return None
-
-
 def run(tmp_path, case):
     # the bench's own sources and control lines drive a fake channel, so the cut starts below the includes
-    deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join([
+    output = run_deck(tmp_path, [
         "* trim settling and range on a known channel",
         ".param vdd = 1.2",
         (CASES / case).read_text(),
         bench_block("trimsettle.sp", ".options", 'echo "settling_steps'),
         ".endc",
         ".end",
-        "",
-    ]))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    found = dict(re.findall(r"^(\w+) = (.*)$", output, re.M))
-    return output, {name: number(found[name]) for name in FIGURES if name in found}
+    ])
+    return output, read_figures(output, FIGURES)
 
 
 # known channel

@@ -1,25 +1,14 @@
-import re
 
 import pytest
 
-from deck import bench_block, simulate
+from deck import bench_block, failed, printed, simulate
 
 
 def run(tmp_path, case):
     output = simulate(tmp_path, "* video bandwidth on a known response", case, [
         bench_block("video.sp", "ac dec 50 1k 100meg", 'echo "bandwidth'),
     ])
-    values = {}
-    for name, value in re.findall(r"^(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", output, re.M):
-        try:
-            values[name] = float(value)
-        except ValueError:
-            values[name] = value
-    return output, values
-
-
-def failed(output):
-    return re.search(r"\berror\b", output, re.I) is not None
+    return output, printed(output)
 
 
 @pytest.mark.parametrize("case, megahertz, gain", [("video_pole_3meg.cir", 3.0, 50), ("video_pole_1meg2.cir", 1.2, 120)])
