@@ -4,6 +4,8 @@
 op
 let quiet = v(detp) - v(detn)
 set quiet = $&quiet
+let rf_step = v(step_time)
+set rf_step = $&rf_step
 
 * windows from 15 ns of 8 ns each; at typical they extrapolate to 7.655 mV at the
 * detector, where a 150 ns run rose to 7.61 mV and its late windows extrapolate to 7.70 mV
@@ -18,9 +20,9 @@ set edge1 = $&edge1
 set edge2 = $&edge2
 set edge3 = $&edge3
 * the trapezoidal rule detunes the match of loaded q 15 as the step grows (2 ps read 37 % low
-* before the drive was set for the step), so the step is fixed at the 1 ps that benches/rf.inc
+* before the drive was set for the step), so the step is fixed at the one that benches/rf.inc
 * sets its drive frequency for
-tran 1p $edge3 $rf_start 1p
+tran $rf_step $edge3 $rf_start $rf_step
 let rectified = v(detp) - v(detn)
 
 * settled value

@@ -8,11 +8,15 @@
 
 vdd VDD 0 {vdd}
 iref VDD IREF 10u
-* at fixed 1 ps steps the trapezoidal rule answers a drive at f as the circuit would at
-* tan(pi f h) / (pi h), 35.14 GHz for 35 GHz, which put the junction swing 6.9 % over .ac at
-* fast_hot and 2.0 % under it at typical; the drive below 35 GHz makes the steps answer at 35 GHz
-.param rf_drive = {atan(3.141592653589793 * 35g * 1p) / (3.141592653589793 * 1p)}
+* at fixed steps h the trapezoidal rule answers a drive at f as the circuit would at
+* tan(pi f h) / (pi h), 35.14 GHz for 35 GHz at 1 ps, which put the junction swing 6.9 % over .ac
+* at fast_hot and 2.0 % under it at typical; the drive below 35 GHz makes the steps answer at 35 GHz
+.param rf_step = 1p
+.param rf_drive = {atan(3.141592653589793 * 35g * rf_step) / (3.141592653589793 * rf_step)}
 vrf port 0 dc 0 sin(0 {vpeak} {rf_drive})
+* the step as a node, for the control section
+vstep step_time 0 {rf_step}
+rstep step_time 0 1meg
 xbias VDD 0 vbn vbp vbl itrim bias
 xcore VDD 0 RFIN IREF detp detn prep pren vbn vbl core
 xgain VDD 0 prep pren voutp voutn vbn gain2
@@ -24,7 +28,7 @@ iinject detn 0 dc 0 ac 1u
 .include benches/idle.inc
 
 .control
-save v(detp) v(detn) v(voutp) v(voutn)
+save v(detp) v(detn) v(voutp) v(voutn) v(step_time)
 .endc
 .include benches/rectified.inc
 

@@ -443,15 +443,22 @@ Trim DAC output resistance read to six digits
   answer at 35 GHz. The swing then reads 0.4 % under .ac at both corners.
   The function bench integrates with gear, which this does not correct.
 
-Model short of the transistors, base current and integration step
-  Two causes of the model's shortfall were taken out in turn. The 35 GHz
-  transients answered at 35.14 GHz (the entry above), which had put the
-  transistors' figure 13 % high at fast_hot and 13 % low at slow_cold. With
-  the drive set for the step, the model read 12.0 %, 19.2 % and 13.1 % under
-  the transistors at typical, slow_cold and fast_hot. The model then took
-  the fall of the RF group's DC base current from a run of one device driven
-  at its base (model/device.sp), through the transimpedance from the RF base
-  to DETP - DETN, which gave 10.4 %, 15.0 % and 8.1 %. In the channel the
-  group's base current falls by about 37 nA at -40 dBm at typical, from the
-  base feed's voltages in a transient, where the single device predicts
-  11 nA. Not fixed; model_agreement stands in signoff/pending.
+Transistor responsivity not converged at 1 ps steps
+  With the drive set for the step, the model read 12.0 %, 19.2 % and 13.1 %
+  under the transistors at -40 dBm (typical, slow_cold, fast_hot), and 18 to
+  22 % under at -50 dBm. Node voltages in the transient showed the RF
+  group's DC base current falling by 38 nA at -40 dBm at typical, which
+  raises the RF base and takes current out of R_E. A model term for it, from
+  one device driven at its base, brought the errors to 7.0, 6.9 and 1.8 %,
+  but the fall is an error of the trapezoidal rule. One device at typical
+  with a 17.7 mV swing gave falls of 5.6, 29.6, 16.9, 7.9 and 3.2 nA (four
+  devices) at steps of 1/29, 1/58, 1/116, 1/232 and 1/464 of the period,
+  while its collector rise held within 0.5 %, and a quasi-static base
+  current would rise by 1.5 nA. The term was removed. The channel's
+  responsivity at -40 dBm with 0.25 ps steps is 8.87, 3.76 and 2.65 MV/W,
+  against 9.56, 4.33 and 2.95 at 1 ps, and the model is 5.1 %, 6.9 % and
+  3.4 % under the 0.25 ps figures. At typical the detector rise at -50 dBm
+  was 0.881, 0.803 and 0.745 mV at 1, 0.5 and 0.25 ps. Steps of 0.25 ps
+  take four times as long, and the model bench's two transients would then
+  add about 50 CPU-minutes to CI, beyond its 150. Not fixed;
+  model_agreement stands in signoff/pending with the 1 ps figures.

@@ -30,7 +30,7 @@ CALIBRATION_SAMPLE = "typical_sample_5"
 
 
 def corner_blocks(folder):
-    blocks = bench.read_blocks(folder / "blocks.log", bench.base_fall(folder / "device.log"))
+    blocks = bench.read_blocks(folder / "blocks.log")
     printed = bench.figures((folder / "command.log").read_text())
     return blocks, printed
 

@@ -87,16 +87,6 @@ def blocks_deck(group):
     return deck.replace("RFGROUP", "\n".join(lines)).replace("ROOT/", f"{ROOT}/")
 
 
-def device_deck(blocks, devices, collector_volts):
-    """One RF device at its share of the group's current, under the junction swing of -40 dBm."""
-    swing = channel.junction_swing(blocks, POWERS["40"])
-    deck = (Path(__file__).resolve().parent / "device.sp").read_text()
-    for token, value in (("COLLECTOR_VOLTS", collector_volts), ("SWING", swing), ("DEVICES", devices),
-                         ("DEVICE_AMPS", blocks.collector_amps / devices), ("THERMAL_VOLTS", blocks.thermal_volts)):
-        deck = deck.replace(token, f"{value:.9g}")
-    return deck
-
-
 def rf_deck(power):
     """The responsivity bench's own 35 GHz transient, at another power."""
     deck = (ROOT / "benches" / "rf.inc").read_text()
@@ -114,13 +104,8 @@ def read_sweep(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 3], data[:, 5] + 1j * data[:, 7]
 
 
-def base_fall(device_log):
-    """The RF group's fall of DC base current per squared swing, from the device run's log."""
-    return need(figures(Path(device_log).read_text()), "group_base_fall", device_log)
-
-
-def read_blocks(log, group_base_fall):
-    """The model's block figures from the block runs' log, with the base current's fall given."""
+def read_blocks(log):
+    """The model's block figures from the block runs' log."""
     found = figures(Path(log).read_text())
     series, shunt = port_coils()
     blocks = channel.Blocks(
@@ -129,7 +114,6 @@ def read_blocks(log, group_base_fall):
         junction_gain=complex(need(found, "junction_real", log), need(found, "junction_imag", log)),
         collector_amps=need(found, "collector_amps", log), emitter_ohms=need(found, "emitter_ohms", log),
         thermal_volts=need(found, "thermal_volts", log), load_ohms=need(found, "load_ohms", log),
-        base_ohms=need(found, "base_ohms", log), base_fall=group_base_fall,
         chain_gain=need(found, "chain_gain", log), output_noise=need(found, "output_noise", log),
         trim_step=need(found, "trim_step", log), trim_dnl=need(found, "trim_dnl", log),
         decision_noise=need(found, "decision_noise", log))
@@ -143,15 +127,8 @@ def main():
     for source, target in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "netlist.spice")):
         (folder / target).write_text(Path(os.environ[source]).read_text())
 
-    group = rf_group(os.environ["SIGNOFF_NETLIST"])
-    found, log = simulate(folder, "blocks", blocks_deck(group))
-    # the device run takes its swing from the block figures without the base term
-    swing_only = read_blocks(log, 0.0)
-    device, device_log = simulate(folder, "device",
-                                  device_deck(swing_only, len(group), need(found, "collector_volts", log)))
-    if need(device, "bias_error", device_log) > 1e-3:
-        raise SystemExit(f"model bench: the device run missed its collector current, see {device_log}")
-    blocks = read_blocks(log, base_fall(device_log))
+    _, log = simulate(folder, "blocks", blocks_deck(rf_group(os.environ["SIGNOFF_NETLIST"])))
+    blocks = read_blocks(log)
     frequencies, admittances, gains = read_sweep(folder / "sweep.txt")
 
     nep = channel.nep(blocks)
@@ -161,11 +138,6 @@ def main():
     print(f"k2_ma_per_v2 = {channel.k2(blocks) * 1e3:.6g}")
     print(f"junction_mv_40 = {channel.junction_swing(blocks, POWERS['40']) * 1e3:.6g}")
     print(f"load_kohm = {blocks.load_ohms / 1e3:.6g}")
-    print(f"base_kohm = {blocks.base_ohms / 1e3:.6g}")
-    print(f"base_fall_ua_per_v2 = {blocks.base_fall * 1e6:.6g}")
-    # one device's rise against 1 + y = I0(a) without degeneration, as a check of the device law
-    law = channel.rise(channel.junction_swing(blocks, POWERS["40"]) / blocks.thermal_volts, 0.0)
-    print(f"device_rise_over_i0 = {need(device, 'collector_rise', device_log) / law:.6g}")
     print(f"chain_gain = {blocks.chain_gain:.6g}")
     print(f"nep = {nep * 1e12:.6g}")
     print(f"rf_bandwidth_ghz = {bandwidth / 1e9:.6g}")

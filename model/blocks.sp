@@ -11,7 +11,6 @@ xdut VDD 0 RFIN IREF voutp voutn dec ckc slow half code0 code1 code2 code3 code4
 cvoutp voutp 0 1p
 cvoutn voutn 0 1p
 iinject detn 0 dc 0 ac 0
-ibase 0 xdut.xcore.brf dc 0 ac 0
 
 * code and half from bench sources through the logic's output resistance
 vcode7 c7 0 {vdd}
@@ -48,9 +47,7 @@ let emitter_ohms = v(xdut.xcore.erf) / emitter
 let thermal_volts = collector / transconductance
 echo "collector_amps = $&collector"
 echo "emitter_ohms = $&emitter_ohms"
-let collector_volts = v(detn) - v(xdut.xcore.erf)
 echo "thermal_volts = $&thermal_volts"
-echo "collector_volts = $&collector_volts"
 
 * trim steps at mid-scale and at the carries of bits 6 and 7
 foreach code 127 128 63 64 191 192
@@ -111,12 +108,6 @@ let load_ohms = real(v(detp) - v(detn))
 let chain_gain = mag((v(voutp) - v(voutn)) / (v(detp) - v(detn)))
 echo "load_ohms = $&load_ohms"
 echo "chain_gain = $&chain_gain"
-alter @iinject[acmag] = 0
-alter @ibase[acmag] = 1
-ac lin 1 1k 1k
-let base_ohms = real(v(detp) - v(detn))
-echo "base_ohms = $&base_ohms"
-alter @ibase[acmag] = 0
 
 * output noise at 100 kHz, and the detector's noise through the 0.7 us comparator filter
 noise v(voutp, voutn) iinject lin 1 100k 100k

@@ -20,8 +20,6 @@ class Blocks:
     emitter_ohms: float       # R_E of the RF group
     thermal_volts: float      # n_F V_T of the RF group, I_C / g_m
     load_ohms: float          # DETP - DETN per ampere drawn from DETN, at 1 kHz
-    base_ohms: float          # DETP - DETN per ampere pushed into the RF base, at 1 kHz
-    base_fall: float          # fall of the RF group's DC base current per squared peak v_be (A/V^2)
     chain_gain: float         # VOUTP - VOUTN over DETP - DETN, at 1 kHz
     output_noise: float       # at VOUTP - VOUTN, at 100 kHz (V/rtHz)
     trim_step: float          # DETP - DETN per code step, at mid-scale (V)
@@ -34,7 +32,7 @@ class Blocks:
             if not math.isfinite(number):
                 raise ValueError(f"block figure {name} is not a number: {value}")
         for name in ("frequency", "series_henry", "shunt_henry", "collector_amps", "emitter_ohms",
-                     "thermal_volts", "load_ohms", "base_ohms", "chain_gain", "output_noise", "trim_step"):
+                     "thermal_volts", "load_ohms", "chain_gain", "output_noise", "trim_step"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"block figure {name} must be positive: {getattr(self, name)}")
 
@@ -75,19 +73,12 @@ def small_signal_rise(swing, g):
     return swing ** 2 / 4 / (1 + g)
 
 
-def base_volts(blocks, power):
-    """DETP - DETN from the fall of the RF group's DC base current under the drive, which the base
-    feed turns into a rise of the RF base over the dummy's."""
-    return blocks.base_fall * junction_swing(blocks, power) ** 2 * blocks.base_ohms
-
-
 def detector_volts(blocks, power, small_signal=False):
-    """DETP - DETN for an available power (W): the collector's rise y I_C in the load, and the base
-    current's fall through the base feed."""
+    """DETP - DETN for an available power (W)."""
     swing = junction_swing(blocks, power) / blocks.thermal_volts
     g = degeneration(blocks)
     y = small_signal_rise(swing, g) if small_signal else rise(swing, g)
-    return y * blocks.collector_amps * blocks.load_ohms + base_volts(blocks, power)
+    return y * blocks.collector_amps * blocks.load_ohms
 
 
 def responsivity(blocks, power, small_signal=False):

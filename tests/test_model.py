@@ -20,8 +20,7 @@ OMEGA = 2 * math.pi * 35e9
 MATCHED = channel.Blocks(
     frequency=35e9, series_henry=750 / OMEGA, shunt_henry=1 / (OMEGA * (6.58e-3 - 15 / 11300)),
     input_admittance=complex(1 / 11300, 6.58e-3), junction_gain=1.0, collector_amps=10e-6,
-    emitter_ohms=10e3, thermal_volts=0.025, load_ohms=30e3, base_ohms=10e3, base_fall=0.0, chain_gain=100,
-    output_noise=8e-6,
+    emitter_ohms=10e3, thermal_volts=0.025, load_ohms=30e3, chain_gain=100, output_noise=8e-6,
     trim_step=200e-6, trim_dnl=0.2, decision_noise=40e-6)
 
 
@@ -51,17 +50,6 @@ def test_detector_volts_known_answer():
     assert channel.detector_volts(MATCHED, 1e-9, small_signal=True) == pytest.approx(expected, rel=1e-6)
     # at a = 0.19 the implicit form sits 0.2 % under the square law
     assert channel.detector_volts(MATCHED, 1e-9) == pytest.approx(expected * 0.998, rel=1e-3)
-
-
-def test_base_current_fall_known_answer():
-    # 1e-4 A/V^2 times the squared swing of 56.5 * 8 * 50 * 1 nW, through 10 kOhm: 22.6 uV
-    falling = dataclasses.replace(MATCHED, base_fall=1e-4)
-    added = channel.detector_volts(falling, 1e-9) - channel.detector_volts(MATCHED, 1e-9)
-    assert added == pytest.approx(22.6e-6, rel=1e-6)
-    doubled = dataclasses.replace(falling, base_ohms=20e3)
-    assert channel.base_volts(doubled, 1e-9) == pytest.approx(2 * 22.6e-6, rel=1e-6)
-    rising = dataclasses.replace(MATCHED, base_fall=-1e-4)
-    assert channel.base_volts(rising, 1e-9) == pytest.approx(-22.6e-6, rel=1e-6)
 
 
 def test_load_enters_once():
@@ -102,22 +90,6 @@ def test_missing_figure_in_a_log_fails():
     assert found == {"load_ohms": 29815.5}
     with pytest.raises(SystemExit, match="no chain_gain"):
         bench.need(found, "chain_gain", "blocks.log")
-
-
-def test_device_log_without_its_figure_fails(tmp_path):
-    log = tmp_path / "device.log"
-    log.write_text("collector_rise = 0.0303\ngroup_base_fall = nan\n")
-    with pytest.raises(SystemExit, match="no group_base_fall"):
-        bench.base_fall(log)
-    log.write_text("collector_rise = 0.0303\ngroup_base_fall = 1.2e-4\n")
-    assert bench.base_fall(log) == pytest.approx(1.2e-4)
-
-
-def test_device_deck_leaves_no_token():
-    deck = bench.device_deck(MATCHED, 4, 0.45)
-    for token in ("COLLECTOR_VOLTS", "SWING", "DEVICES", "DEVICE_AMPS", "THERMAL_VOLTS"):
-        assert token not in deck
-    assert "let device_amps = 2.5e-06" in deck and "let devices = 4" in deck
 
 
 def test_rf_group_is_the_core_npn_on_detn():

@@ -9,6 +9,7 @@ def run(tmp_path, case):
     output = simulate(tmp_path, "* settled value on a known waveform", case, [
         "set rf_start = 45e-9",
         "set rf_window = 15e-9",
+        "set rf_step = 1e-12",
         bench_block("rectified.inc", "* three equal windows after rf_start", "let settled = third"),
         'echo "settled = $&settled"',
     ])
