@@ -31,12 +31,15 @@ rslow slow 0 1k
 .save v(ramp_time) @n.xdut.xbias.xm6.nsg13_hv_nmos[ids] @n.xdut.xgain.xmt.nsg13_hv_nmos[ids]
 .control
 * the currents are read from 15 to 20 us after the ramp ends, with steps of at most a
-* five-hundredth of the ramp
+* five-hundredth of the ramp and 0.2 us; with 2 us steps a 1 ms ramp at slow_cold stopped at 0.6 ms
 op
 let ramp = v(ramp_time)
 let settle_start = ramp + 15u
 let stop = ramp + 20u
 let largest = ramp / 500
+if largest > 200n
+  let largest = 200n
+end
 set settle_start = $&settle_start
 set stop = $&stop
 set largest = $&largest

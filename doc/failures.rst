@@ -421,8 +421,10 @@ Start-up from a 1 ms ramp at slow_cold
   The startup bench with its ramp at 1 ms stopped at 0.6 ms (VDD near
   0.65 V) with "timestep too small" in an npn13G2 of the detector at
   slow_cold. A 300 us ramp there, and 1 ms ramps at typical and fast_hot,
-  gave the 10 us figures. Not fixed; bias-slow-ramp stands in
-  signoff/pending.
+  gave the 10 us figures. The stop came from the step limit of a
+  five-hundredth of the ramp, 2 us. Fix: steps of at most 0.2 us as well,
+  with which 1 ms ramps at every corner give the 10 us figures (1.059,
+  0.724 and 1.472) and the 10 us ramps of CI are unchanged.
 
 Trim DAC output resistance read to six digits
   The trimdac bench kept the DETP current of its first operating point in a
