@@ -217,12 +217,12 @@ test that covers it. No limit of the specification was eased.
        could start it through device capacitance alone.
      - serious
      - The start-up device feeds the cascode node, so both cascodes turn on
-       with the core. The startup bench takes its ramp as a parameter. 1 ms
-       ramps at typical and fast_hot and a 300 us ramp at slow_cold gave the
-       10 us figures. A 1 ms ramp at slow_cold stopped at 0.6 ms with
-       "timestep too small" in an npn13G2 of the detector, and an operating
-       point from zero initial conditions has not been run.
-     - startup bench (10 us ramp). Open for the 1 ms ramp at slow_cold.
+       with the core. The startup bench takes its ramp as a parameter, and
+       1 ms ramps gave the 10 us figures at every corner once its steps were
+       held to 0.2 us. Every bench's operating point, which ngspice starts
+       from zero node voltages, finds the core on.
+     - startup bench (10 us ramp in CI, ``--at ramp=1m`` recorded in the
+       README).
    * - 23
      - Headroom is judged without mismatch.
      - serious
