@@ -414,8 +414,17 @@ Trim DAC slow at fast transistors with slow passives
   about 0.2 us while the bit 6 output node rises by 3 mV. The same step
   settles to 0.084 step with the fast_hot passives at 1.08 V, and to 0.076
   with the wcs passives at 1.32 V, so the low supply in the heat with the
-  slow passives is the cause. Not fixed; crossing-trim-settling stands in
-  signoff/pending.
+  slow passives is the cause. There DETP sits at 0.434 V, and the steering
+  switches, whose gates are at VDD, carry the ladder currents with 1.7 mV
+  across them, in triode. The ladder outputs then follow DETP and DETN,
+  which move by 8 mV when the code changes, and the ladder settles to its
+  new division through its long segments. Two changes were tried and
+  reverted: steering buffers of cross-coupled NAND gates, so that both
+  switches of a pair conduct through a change (0.55 step), and switches of
+  1 um in place of 0.45 um (0.57 step). A fix needs a switch gate level
+  that follows the detector's common mode, which lowers the ladder outputs
+  at slow_cold as well, where the ladder's top segments need them.
+  crossing-trim-settling stands in signoff/pending.
 
 Start-up from a 1 ms ramp at slow_cold
   The startup bench with its ramp at 1 ms stopped at 0.6 ms (VDD near
