@@ -53,3 +53,8 @@ def read_figures(output, names):
             except ValueError:
                 values[name] = None
     return values
+
+
+def read_numbers(output, names):
+    """The named "name = value" lines of a run whose value reads as a number."""
+    return {name: value for name, value in read_figures(output, names).items() if value is not None}

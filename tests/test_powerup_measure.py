@@ -1,8 +1,7 @@
-import re
 
 import pytest
 
-from deck import bench_block, simulate
+from deck import bench_block, read_numbers, simulate
 
 
 def run(tmp_path, case, stop="130u"):
@@ -10,13 +9,7 @@ def run(tmp_path, case, stop="130u"):
         f"tran 10n {stop} 0 20n",
         bench_block("powerup.sp", "let detector = v(DETP) - v(DETN)", 'echo "powerup_time = $&powerup_time"'),
     ])
-    values = {}
-    for name, value in re.findall(r"^(powerup_before|powerup_after|powerup_time) = (.*)$", output, re.M):
-        try:
-            values[name] = float(value)
-        except ValueError:
-            pass
-    return output, values
+    return output, read_numbers(output, ["powerup_before", "powerup_after", "powerup_time"])
 
 
 def test_offsets_and_time_known(tmp_path):

@@ -1,8 +1,7 @@
-import re
 
 import pytest
 
-from deck import CASES, bench_block, run_deck
+from deck import CASES, bench_block, read_numbers, run_deck
 
 FIGURES = ("step_uv", "midscale_error_steps", "dnl_max_steps", "range_mv", "half_steps", "supply_na", "unit_na",
            "itrim_headroom_mv", "leakage_pa", "rout_mohm")
@@ -20,14 +19,7 @@ def run(tmp_path, loads, planted):
         ".endc",
         ".end",
     ])
-    values = {}
-    for name, value in re.findall(r"^(\w+) = (.*)$", output, re.M):
-        if name in FIGURES:
-            try:
-                values[name] = float(value)
-            except ValueError:
-                pass
-    return output, values
+    return output, read_numbers(output, FIGURES)
 
 
 def trim_unit(temp):

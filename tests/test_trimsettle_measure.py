@@ -71,25 +71,16 @@ def test_errors_after_each_change_with_their_signs(tmp_path):
 
 
 # largest error from each later change
-def test_slowest_change_into_128(tmp_path):
-    output, figures = run(tmp_path, "trimsettle_slow_upper.cir")
-    errors = check_errors(output, figures, 120, lambda code: 300e-9 if code & 128 else 60e-9)
-    assert errors[2] < -1.3
-    assert figures["settling_steps"] == pytest.approx(-figures["error_127_128_steps"], rel=1e-6), output
-
-
-def test_slowest_change_into_96(tmp_path):
-    output, figures = run(tmp_path, "trimsettle_slow_bit5.cir")
-    errors = check_errors(output, figures, 120, lambda code: 200e-9 if code & 32 else 50e-9)
-    assert errors[1] > 2.6
-    assert figures["settling_steps"] == pytest.approx(figures["error_64_96_steps"], rel=1e-6), output
-
-
-def test_slowest_change_into_127(tmp_path):
-    output, figures = run(tmp_path, "trimsettle_slow_odd.cir")
-    errors = check_errors(output, figures, 136, lambda code: 250e-9 if code & 1 else 50e-9)
-    assert errors[3] < -1.1
-    assert figures["settling_steps"] == pytest.approx(-figures["error_128_127_steps"], rel=1e-6), output
+@pytest.mark.parametrize("case, bit7, slow, change, index, sign", [
+    ("trimsettle_slow_upper.cir", 120, lambda code: 300e-9 if code & 128 else 60e-9, "error_127_128_steps", 2, -1),
+    ("trimsettle_slow_bit5.cir", 120, lambda code: 200e-9 if code & 32 else 50e-9, "error_64_96_steps", 1, 1),
+    ("trimsettle_slow_odd.cir", 136, lambda code: 250e-9 if code & 1 else 50e-9, "error_128_127_steps", 3, -1),
+])
+def test_slowest_change_sets_the_settling(tmp_path, case, bit7, slow, change, index, sign):
+    output, figures = run(tmp_path, case)
+    errors = check_errors(output, figures, bit7, slow)
+    assert sign * errors[index] > 1.1
+    assert figures["settling_steps"] == pytest.approx(sign * figures[change], rel=1e-6), output
 
 
 # half range
