@@ -6,6 +6,7 @@ a wider analysis or a waveform dump (about a minute), so build/rtl/sar_cosim.so 
 matplotlib comes from PyPI.
 """
 import csv
+import dataclasses
 import math
 import re
 import shutil
@@ -126,15 +127,18 @@ def main(runs):
     for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
         blocks, _ = corner_blocks(model_runs / corner)
         frequencies, admittances, gains = bench.read_sweep(model_runs / corner / "sweep.txt")
-        swing = [20 * math.log10(abs(channel.match_transfer(blocks, f, y) * g))
-                 for f, y, g in zip(frequencies, admittances, gains)]
-        axis.plot(frequencies / 1e9, swing, color=colour, label=corner)
+        band = (frequencies >= 33e9) & (frequencies <= 37e9)
+        rv = [channel.responsivity(dataclasses.replace(blocks, frequency=f, input_admittance=y, junction_gain=g),
+                                   1e-7) / 1e6
+              for f, y, g in zip(frequencies[band], admittances[band], gains[band])]
+        axis.plot(frequencies[band] / 1e9, rv, color=colour, label=corner)
     axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("junction swing over port EMF (dB)")
+    axis.set_ylabel("responsivity at -40 dBm (MV/W)")
+    axis.set_ylim(bottom=0)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "match.png")
+    figure.savefig(ROOT / "doc" / "band.png")
 
     figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):

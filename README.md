@@ -34,12 +34,12 @@ RST_N must stay low for at least 100 us after VDD and IREF are valid, because th
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone at commit 8a36a31, 2026-12-20, with an empty HOME and nothing else running on the machine. Every channel figure comes from the channel with the drawn core extracted (capacitance only, parallel MOS fingers as one instance) and the other blocks as schematics. The run ended with exit 0: SIGNOFF OPEN on the channel, with every failure on a row of signoff/pending, and SIGNOFF PASS on the core. It took 23.2 minutes on 8 cores and 129.1 CPU-minutes (user 128.0, system 1.1), within the 150 that a 2-core machine allows. Earlier clean-clone runs at da27cf6 and 1d03705 gave the same figures in 127.6 and 116.6 CPU-minutes.
+Figures from `bash .ci/run` on a clean clone at commit 7b349c7, 2026-12-20, with an empty HOME and nothing else running on the machine. Every channel figure comes from the channel with the drawn core extracted (capacitance only, parallel MOS fingers as one instance) and the other blocks as schematics. The run ended with exit 0: SIGNOFF OPEN on the channel, with every failure on a row of signoff/pending, and SIGNOFF PASS on the core. It took 21.5 minutes on 8 cores and 121.7 CPU-minutes (user 120.7, system 1.0), within the 150 that a 2-core machine allows. Earlier clean-clone runs at 8a36a31, da27cf6 and 1d03705 took 129.1, 127.6 and 116.6 CPU-minutes.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Responsivity at 35 GHz, -40 dBm (MV/W) | at least 0.3 | 9.32 | 3.83 | 3.39 |
-| NEP at 100 kHz (pW/rtHz) | at most 50, stretch 20 | 0.87 | 2.06 | 2.31 |
+| Responsivity at 35 GHz, -40 dBm (MV/W) | at least 0.3 | 9.56 | 4.33 | 2.95 |
+| NEP at 100 kHz (pW/rtHz) | at most 50, stretch 20 | 0.85 | 1.82 | 2.65 |
 | Video bandwidth (MHz) | at least 1 | 2.97 | 2.85 | 3.08 |
 | Offset after calibration, 20 samples (mV) | -40 to 40 | -16.0 to 13.7 | -15.2 to 17.7 | -17.2 to 17.3 |
 | Offset before calibration at DETP - DETN, sigma of the samples (mV) | reported | 5.79 | 4.89 | 6.43 |
@@ -48,7 +48,7 @@ Figures from `bash .ci/run` on a clean clone at commit 8a36a31, 2026-12-20, with
 | Offset drift -40 to 85 C after a 27 C calibration, 10 samples (mV) | stretch, -40 to 40 | -83.4 to 58.3 (7 of its 20 values, two a sample, outside) | | |
 | Whole channel calibrates, holds and detects a burst | works = 1 | 0 (burst 0.257 MV/W, 9.7 noise sigma, open) | 0 (0.181 MV/W, 7.2 sigma, open) | 1 (0.419 MV/W, 16.0 sigma) |
 | Bias start-up, preamp tail over 2 IREF | at least 0.5 | 1.06 | 0.72 | 1.47 |
-| Model against transistors on responsivity (%) | at most 10 | 9.8 | 8.6 | 24.5 (open) |
+| Model against transistors on responsivity (%) | at most 10 | 12.0 (open) | 19.2 (open) | 13.1 (open) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
 | Search logic flow: routing violations, setup and hold slack slow and fast (ns), derate (%) | 0, at least 0, 5 | 0; 0.000, 0.327; 0.000, 0.079; 5 | | |
 | Chain gain, 4 supply and temperature points a corner (project row) | 100 to 150 | 111.4 to 133.8 | 110.4 to 134.5 | 113.4 to 133.4 |
@@ -57,7 +57,7 @@ Figures from `bash .ci/run` on a clean clone at commit 8a36a31, 2026-12-20, with
 | Trim DAC error 0.5 us after a code change (steps, project row) | at most 0.1 | 0.003 | 0.001 | 0.025 |
 | Trim range from code 128 (mV, project row) | at least 19.6 | 28.5 | 21.4 | 31.4 |
 
-The chain gain is about 122 at typical. All three planted faults were caught: the gain2 neutralisation capacitors a hundred times too large failed video_bandwidth, the RF group's emitter resistor drawn at half length failed headroom, and the redundant trial that steps the held code the wrong way failed logic_bench. The core's configuration passed with zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the responsivity row on the extracted core at 9.32 MV/W (typical), 3.83 (slow_cold) and 3.39 (fast_hot). Both setup slacks of the flow read zero because OpenSTA reports the CKC latch, which borrows time, at zero slack.
+The chain gain is about 122 at typical. The 35 GHz transients run at 1 ps steps with the drive set to the frequency that those steps answer as 35 GHz. They are not converged: 0.25 ps steps give 8.87, 3.76 and 2.65 MV/W, against which the model is within 5.1, 6.9 and 3.4 % (doc/failures.rst). All three planted faults were caught: the gain2 neutralisation capacitors a hundred times too large failed video_bandwidth, the RF group's emitter resistor drawn at half length failed headroom, and the redundant trial that steps the held code the wrong way failed logic_bench. The core's configuration passed with zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the responsivity row on the extracted core at 9.56 MV/W (typical), 4.33 (slow_cold) and 2.95 (fast_hot). Both setup slacks of the flow read zero because OpenSTA reports the CKC latch, which borrows time, at zero slack.
 
 `make calibration-sweep` ran the calibration bench on 100 mismatch samples at slow_cold with seed 7 (samples 70001 to 70100, none of them CI's) at commit 6ad8983, with the drawn core extracted. Every sample ran and held its offset within -21.9 to +19.8 mV. The offset before calibration had a sigma of 3.84 mV (-9.7 to +9.0 mV), and the held codes ran from 69 to 174. The run took 72 CPU-minutes.
 
