@@ -7,7 +7,6 @@ matplotlib comes from PyPI.
 """
 import csv
 import dataclasses
-import math
 import re
 import shutil
 import subprocess
@@ -55,7 +54,8 @@ def rerun(folder, control, scratch):
         raise SystemExit(f"ngspice failed on {folder}: {result.stdout[-2000:]}{result.stderr[-2000:]}")
 
 
-def printed(log, name):
+def logged(log, name):
+    """The last value of a name in a run's log, from an echo or a measure line."""
     found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
     if not found:
         raise SystemExit(f"{name} is not in the run's log")
@@ -66,7 +66,7 @@ def nep_spectrum(folder):
     """NEP from 1 kHz to 1 MHz: the input-referred noise current at DETN over the responsivity in
     current, which is the rectified rise at the detector over 100 nW, divided by the load's transfer."""
     log = (folder / "run.log").read_text()
-    rise = printed(log, "detector_mv") * 1e-3
+    rise = logged(log, "detector_mv") * 1e-3
     with tempfile.TemporaryDirectory() as scratch:
         rerun(folder, ["op", "noise v(voutp, voutn) iinject dec 20 1k 1meg", "setplot noise1",
                        "wrdata spectrum.txt onoise_spectrum inoise_spectrum"], scratch)
@@ -74,8 +74,7 @@ def nep_spectrum(folder):
     frequency, output, current = table[:, 0], table[:, 1], table[:, 3]
     # the chain's flat transfer from DETN current to the output, at the lowest frequency
     transfer = output[0] / current[0]
-    gain_log = printed(log, "gain")
-    return frequency, current * transfer / (rise / 1e-7 * gain_log)
+    return frequency, current * transfer / (rise / 1e-7 * logged(log, "gain"))
 
 
 def calibration_waveform(folder):
@@ -83,8 +82,10 @@ def calibration_waveform(folder):
         codes = " ".join(f"v(CODE{bit})" for bit in range(8))
         control = (folder / "run.sp").read_text()
         control = control[control.index("\n.control\n") + 10:control.index("\n.endc\n")]
-        control = control.replace("tran 2n 20.4u 0 10n",
-                                  f"tran 2n 20.4u 0 10n\nwrdata wave.txt v(DETP)-v(DETN) {codes}")
+        transient = "tran 2n 20.4u 0 10n"
+        if transient not in control:
+            raise SystemExit(f"{folder}: the calibration deck has no line {transient}")
+        control = control.replace(transient, f"{transient}\nwrdata wave.txt v(DETP)-v(DETN) {codes}")
         rerun(folder, control.splitlines(), scratch)
         table = np.loadtxt(Path(scratch) / "wave.txt")
     time = table[:, 0]
@@ -92,6 +93,15 @@ def calibration_waveform(folder):
     supply = np.max(table[:, 3])
     code = sum((table[:, 3 + 2 * bit] > supply / 2) * 2 ** bit for bit in range(8))
     return time, detector, code
+
+
+def finish(figure, axis, xlabel, ylabel, name):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name)
 
 
 def offsets(values):
@@ -115,13 +125,8 @@ def main(runs):
         axis.plot(powers_dbm, rv, color=colour, label=f"{corner}, model")
         axis.plot([-50, -40], [printed["transistor_rv_50"], printed["transistor_rv"]], "o", color=colour,
                   label=f"{corner}, transistors")
-    axis.set_xlabel("available power (dBm)")
-    axis.set_ylabel("responsivity (MV/W)")
     axis.set_ylim(bottom=0)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "responsivity.png")
+    finish(figure, axis, "available power (dBm)", "responsivity (MV/W)", "responsivity.png")
 
     figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
@@ -132,24 +137,14 @@ def main(runs):
                                    1e-7) / 1e6
               for f, y, g in zip(frequencies[band], admittances[band], gains[band])]
         axis.plot(frequencies[band] / 1e9, rv, color=colour, label=corner)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("responsivity at -40 dBm (MV/W)")
     axis.set_ylim(bottom=0)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "band.png")
+    finish(figure, axis, "frequency (GHz)", "responsivity at -40 dBm (MV/W)", "band.png")
 
     figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
         frequency, nep = nep_spectrum(runs / "noise" / corner)
         axis.loglog(frequency, nep * 1e12, color=colour, label=corner)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("NEP (pW/rtHz)")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "nep.png")
+    finish(figure, axis, "frequency (Hz)", "NEP (pW/rtHz)", "nep.png")
 
     found = offsets(runs / "values.csv")
     figure, (left, right) = plt.subplots(1, 2, figsize=(6.5, 3.4), dpi=100)
