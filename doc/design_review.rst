@@ -191,9 +191,9 @@ test that covers it. No limit of the specification was eased.
        ladder devices, the calibration and drift benches use reltol 1e-3
        (unchanged codes) and end at 20.4 us, the injected noise steps every
        40 ns, and the extracted core's parallel MOS fingers are one instance
-       each. The clean-clone runs at da27cf6, 1d03705, 8a36a31 and 7b349c7,
-       with the model and the logic flow, took 127.6, 116.6, 129.1 and 121.7
-       CPU-minutes.
+       each. The clean-clone runs at da27cf6, 1d03705, 8a36a31, 7b349c7 and
+       793d3e2, with the model and the logic flow, took 127.6, 116.6, 129.1,
+       121.7 and 135.5 CPU-minutes.
      - the timed clean-clone CI run named in the README.
    * - 20
      - At fast_hot the trim step is 245 uV and the gain 117, so half a step

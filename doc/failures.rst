@@ -404,8 +404,9 @@ Model short of the transistors
   and of the base. The model holds the base at its operating point. Injected
   into the RF base in .ac, that 16 nA moves DETP - DETN by only 0.16 mV,
   because the dummy's base rises with IREF too, against 0.71 mV between
-  model and transistors there. Not fixed, because the rest of the gap is not
-  explained. model_agreement stands in signoff/pending.
+  model and transistors there. The base current's fall later proved to be an
+  error of the trapezoidal rule (the entry "Transistor responsivity not
+  converged at 1 ps steps").
 
 Trim DAC slow at fast transistors with slow passives
   With ff transistors, wcs resistors and capacitors, 85 C and 1.08 V

@@ -34,7 +34,7 @@ RST_N must stay low for at least 100 us after VDD and IREF are valid, because th
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone at commit 7b349c7, 2026-12-20, with an empty HOME and nothing else running on the machine. Every channel figure comes from the channel with the drawn core extracted (capacitance only, parallel MOS fingers as one instance) and the other blocks as schematics. The run ended with exit 0: SIGNOFF OPEN on the channel, with every failure on a row of signoff/pending, and SIGNOFF PASS on the core. It took 21.5 minutes on 8 cores and 121.7 CPU-minutes (user 120.7, system 1.0), within the 150 that a 2-core machine allows. Earlier clean-clone runs at 8a36a31, da27cf6 and 1d03705 took 129.1, 127.6 and 116.6 CPU-minutes.
+Figures from `bash .ci/run` on a clean clone at commit 793d3e2, 2026-12-20, with an empty HOME and nothing else running on the machine. Every channel figure comes from the channel with the drawn core extracted (capacitance only, parallel MOS fingers as one instance) and the other blocks as schematics. The run ended with exit 0: SIGNOFF OPEN on the channel, with every failure on a row of signoff/pending, and SIGNOFF PASS on the core. It took 24.7 minutes on 8 cores and 135.5 CPU-minutes (user 134.4, system 1.1), within the 150 that a 2-core machine allows. Earlier clean-clone runs at 7b349c7 (the same figures), 8a36a31, da27cf6 and 1d03705 took 121.7, 129.1, 127.6 and 116.6 CPU-minutes.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
