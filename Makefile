@@ -3,7 +3,7 @@ SAMPLES ?= 0
 JOBS ?= 2
 CONFIG := signoff/channel.toml
 
-.PHONY: all deps rtl layout picture plots logic flow gmid channel check test signoff op trimdac comparator powerup calibration-sweep crossings model-test clean
+.PHONY: all deps rtl layout picture plots logic flow gmid channel check test signoff op trimdac comparator powerup calibration-sweep crossings rf-convergence model-test clean
 
 all: rtl layout
 
@@ -83,6 +83,11 @@ crossings: rtl layout
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner/$$bench || status=1; \
 	done; done; exit $$status
+
+# the core's 35 GHz rise at typical, at CI's 2 ps step and tolerance of 1e-5 and the finer
+# steps and tolerance, about 30 CPU-minutes
+rf-convergence: layout
+	signoff sim signoff/core.toml responsivity --corner typical --at rf_step=2p,1p,0.5p --at rf_tolerance=1e-5,1e-6 -j $(JOBS) --out build/convergence
 
 model-test: deps
 	python3 -m pytest -q tests

@@ -7,10 +7,9 @@ set quiet = $&quiet
 let rf_step = v(step_time)
 set rf_step = $&rf_step
 
-* windows from 15 ns of 8 ns each; at typical they extrapolate to 7.655 mV at the
-* detector, where a 150 ns run rose to 7.61 mV and its late windows extrapolate to 7.70 mV
-set rf_start = 15e-9
-set rf_window = 8e-9
+* windows from 12 ns of 6 ns each
+set rf_start = 12e-9
+set rf_window = 6e-9
 
 * three equal windows after rf_start
 let edge1 = $rf_start + $rf_window
@@ -19,11 +18,18 @@ let edge3 = $rf_start + 3 * $rf_window
 set edge1 = $&edge1
 set edge2 = $&edge2
 set edge3 = $&edge3
-* the trapezoidal rule detunes the match of loaded q 15 as the step grows (2 ps read 37 % low
-* before the drive was set for the step), so the step is fixed at the one that benches/rf.inc
-* sets its drive frequency for
+* the step is fixed at the one that benches/rf.inc sets its drive frequency for
 tran $rf_step $edge3 $rf_start $rf_step
 let rectified = v(detp) - v(detn)
+
+* fixed step
+* a step cut by the truncation-error control would leave the drive off 35 GHz, so more points
+* than the fixed step gives void the run
+let expected_points = ($edge3 - $rf_start) / $rf_step + 1
+let points = length(time)
+if points gt 1.001 * expected_points + 2
+  let settled = step_not_fixed
+end
 
 * settled value
 * the detector node settles with a 45 ns pole, so the value is extrapolated from three

@@ -33,3 +33,8 @@ def test_ramp_that_never_settles_voids_the_run(tmp_path):
     output, value = run(tmp_path, "ramp_unsettled.cir")
     assert "Error" in output
     assert value is None or not (6e-3 < value < 8e-3)
+
+
+def test_steps_cut_below_the_fixed_step_void_the_run(tmp_path):
+    output, value = run(tmp_path, "pole_45ns_cut_steps.cir")
+    assert "Error" in output, output
