@@ -123,8 +123,8 @@ def main(runs):
         blocks, printed = corner_blocks(model_runs / corner)
         rv = [channel.responsivity(blocks, 1e-3 * 10 ** (p / 10)) / 1e6 for p in powers_dbm]
         axis.plot(powers_dbm, rv, color=colour, label=f"{corner}, model")
-        axis.plot([-50, -40], [printed["transistor_rv_50"], printed["transistor_rv"]], "o", color=colour,
-                  label=f"{corner}, transistors")
+        measured = bench.need(printed, "transistor_rv", model_runs / corner / "command.log")
+        axis.plot([-40], [measured], "o", color=colour, label=f"{corner}, transistors")
     axis.set_ylim(bottom=0)
     finish(figure, axis, "available power (dBm)", "responsivity (MV/W)", "responsivity.png")
 

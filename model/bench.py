@@ -1,4 +1,4 @@
-"""The model's command bench: block runs and the 35 GHz transients at one corner, then the model.
+"""The model's command bench: block runs and the 35 GHz transient at one corner, then the model.
 
 Runs from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set, and prints
 its figures as "name = number". Any failed simulation or missing figure ends it with an error.
@@ -16,7 +16,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-POWERS = {"40": 1e-7, "50": 1e-8}
+# -40 dBm, the power of the responsivity row
+POWER = 1e-7
+# largest part of the noise bandwidth that the sweep may miss
+SHORTFALL_LIMIT = 0.01
 
 
 def figures(text):
@@ -84,15 +87,28 @@ def blocks_deck(group):
                   f"let emitter = emitter - {device}[ie]",
                   f"let transconductance = transconductance + {device}[gm]"]
     deck = (Path(__file__).resolve().parent / "blocks.sp").read_text()
+    deck = deck.replace("SWITCHING", f"{channel.SWITCHING_HZ:g}")
     return deck.replace("RFGROUP", "\n".join(lines)).replace("ROOT/", f"{ROOT}/")
 
 
-def rf_deck(power):
-    """The responsivity bench's own 35 GHz transient, at another power."""
+def corner_kelvin(header):
+    """The die's temperature from the .temp line of the corner's header (K)."""
+    found = re.findall(r"^\.temp\s+(\S+)\s*$", Path(header).read_text(), flags=re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise SystemExit(f"model bench: {header} holds {len(found)} .temp lines, not one")
+    try:
+        celsius = float(found[0])
+    except ValueError:
+        raise SystemExit(f"model bench: .temp {found[0]} in {header} is not a number") from None
+    return celsius + channel.CELSIUS_ZERO
+
+
+def rf_deck():
+    """The responsivity bench's own 35 GHz transient."""
     deck = (ROOT / "benches" / "rf.inc").read_text()
     if ".param prf = 1e-7" not in deck:
         raise SystemExit("model bench: benches/rf.inc no longer sets prf = 1e-7")
-    deck = deck.replace(".param prf = 1e-7", f".param prf = {power:g}").replace(".include benches/", f".include {ROOT}/benches/")
+    deck = deck.replace(".include benches/", f".include {ROOT}/benches/")
     return ("* 35 GHz transient for the model\n.include header.spice\n.include netlist.spice\n" + deck
             + '\n.control\necho "detector_volts = $rise"\n.endc\n.end\n')
 
@@ -115,10 +131,22 @@ def read_blocks(log):
         collector_amps=need(found, "collector_amps", log), emitter_ohms=need(found, "emitter_ohms", log),
         thermal_volts=need(found, "thermal_volts", log), load_ohms=need(found, "load_ohms", log),
         chain_gain=need(found, "chain_gain", log), output_noise=need(found, "output_noise", log),
-        trim_step=need(found, "trim_step", log), trim_dnl=need(found, "trim_dnl", log),
-        decision_noise=need(found, "decision_noise", log))
+        switching_noise=need(found, "switching_noise", log), trim_step=need(found, "trim_step", log),
+        trim_dnl=need(found, "trim_dnl", log), decision_noise=need(found, "decision_noise", log))
     blocks.check()
     return blocks
+
+
+def radiometer(blocks, bandwidth, reference):
+    """The Dicke figures: each term and their root-sum-square, at 1 ms and 10 ms (K)."""
+    nep = channel.nep(blocks, at_switching=True)
+    found = {"dicke_gain_k": channel.gain_term(channel.SCENE_KELVIN, reference, channel.GAIN_DRIFT)}
+    for label, seconds in (("1ms", 1e-3), ("10ms", 10e-3)):
+        found[f"dicke_detector_{label}_k"] = channel.detector_term(nep, bandwidth, seconds)
+        found[f"dicke_radiometric_{label}_k"] = channel.radiometric_term(
+            channel.SCENE_KELVIN, reference, reference, bandwidth, seconds)
+        found[f"dicke_{label}_k"] = channel.dicke_resolution(nep, bandwidth, seconds, reference)
+    return found
 
 
 def main():
@@ -126,34 +154,37 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     for source, target in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "netlist.spice")):
         (folder / target).write_text(Path(os.environ[source]).read_text())
+    reference = corner_kelvin(folder / "header.spice")
 
     _, log = simulate(folder, "blocks", blocks_deck(rf_group(os.environ["SIGNOFF_NETLIST"])))
     blocks = read_blocks(log)
     frequencies, admittances, gains = read_sweep(folder / "sweep.txt")
 
-    nep = channel.nep(blocks)
     bandwidth = channel.noise_bandwidth(blocks, frequencies, admittances, gains)
+    shortfall = channel.bandwidth_shortfall(blocks, frequencies, admittances, gains)
+    if shortfall > SHORTFALL_LIMIT:
+        raise SystemExit(f"model bench: the sweep may miss {shortfall * 100:.2g} % of the noise bandwidth")
     print(f"collector_ua = {blocks.collector_amps * 1e6:.6g}")
     print(f"degeneration = {channel.degeneration(blocks):.6g}")
     print(f"k2_ma_per_v2 = {channel.k2(blocks) * 1e3:.6g}")
-    print(f"junction_mv_40 = {channel.junction_swing(blocks, POWERS['40']) * 1e3:.6g}")
+    print(f"junction_mv_40 = {channel.junction_swing(blocks, POWER) * 1e3:.6g}")
     print(f"load_kohm = {blocks.load_ohms / 1e3:.6g}")
     print(f"chain_gain = {blocks.chain_gain:.6g}")
-    print(f"nep = {nep * 1e12:.6g}")
+    print(f"nep = {channel.nep(blocks) * 1e12:.6g}")
+    print(f"nep_switching = {channel.nep(blocks, at_switching=True) * 1e12:.6g}")
     print(f"rf_bandwidth_ghz = {bandwidth / 1e9:.6g}")
-    print(f"dicke_1ms_k = {channel.dicke_resolution(nep, bandwidth, 1e-3):.6g}")
-    print(f"dicke_10ms_k = {channel.dicke_resolution(nep, bandwidth, 10e-3):.6g}")
+    print(f"rf_bandwidth_shortfall_pct = {shortfall * 100:.6g}")
+    print(f"reference_k = {reference:.6g}")
+    for name, value in radiometer(blocks, bandwidth, reference).items():
+        print(f"{name} = {value:.6g}")
     print(f"residual_mv = {channel.residual_offset(blocks) * 1e3:.6g}")
 
-    for level, power in POWERS.items():
-        transient, rf_log = simulate(folder, f"rf_{level}", rf_deck(power))
-        measured = need(transient, "detector_volts", rf_log)
-        model = channel.detector_volts(blocks, power)
-        error = abs(model - measured) / measured * 100
-        suffix = "" if level == "40" else "_50"
-        print(f"model_rv{suffix} = {model / power * blocks.chain_gain / 1e6:.6g}")
-        print(f"transistor_rv{suffix} = {measured / power * blocks.chain_gain / 1e6:.6g}")
-        print(f"rv_error{suffix} = {error:.6g}")
+    transient, rf_log = simulate(folder, "rf_40", rf_deck())
+    measured = need(transient, "detector_volts", rf_log)
+    model = channel.detector_volts(blocks, POWER)
+    print(f"model_rv = {model / POWER * blocks.chain_gain / 1e6:.6g}")
+    print(f"transistor_rv = {measured / POWER * blocks.chain_gain / 1e6:.6g}")
+    print(f"rv_error = {abs(model - measured) / measured * 100:.6g}")
 
 
 if __name__ == "__main__":

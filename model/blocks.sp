@@ -93,7 +93,9 @@ echo "admittance_real = $&admittance_real"
 echo "admittance_imag = $&admittance_imag"
 echo "junction_real = $&junction_real"
 echo "junction_imag = $&junction_imag"
-ac lin 161 25g 45g
+* the skirts of the match carry several % of the noise bandwidth, so the sweep runs from near
+* DC to four times the rf frequency
+ac lin 1121 0.5g 140.5g
 let admittance_real = real((i(lmatch) - i(lshunt)) / v(RFIN))
 let admittance_imag = imag((i(lmatch) - i(lshunt)) / v(RFIN))
 let junction_real = real((v(xdut.xcore.brf) - v(xdut.xcore.erf)) / v(RFIN))
@@ -109,10 +111,14 @@ let chain_gain = mag((v(voutp) - v(voutn)) / (v(detp) - v(detn)))
 echo "load_ohms = $&load_ohms"
 echo "chain_gain = $&chain_gain"
 
-* output noise at 100 kHz, and the detector's noise through the 0.7 us comparator filter
+* output noise at 100 kHz and at the switching frequency, and the detector's noise through the
+* 0.7 us comparator filter
 noise v(voutp, voutn) iinject lin 1 100k 100k
 let output_noise = onoise_spectrum
 echo "output_noise = $&output_noise"
+noise v(voutp, voutn) iinject lin 1 SWITCHING SWITCHING
+let switching_noise = onoise_spectrum
+echo "switching_noise = $&switching_noise"
 noise v(detp, detn) iinject lin 1 100k 100k
 let decision_noise = onoise_spectrum * sqrt(1 / (4 * 0.7u))
 echo "decision_noise = $&decision_noise"
