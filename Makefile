@@ -3,7 +3,7 @@ SAMPLES ?= 0
 JOBS ?= 2
 CONFIG := signoff/channel.toml
 
-.PHONY: all deps rtl layout picture plots logic flow gmid channel check test signoff op trimdac comparator powerup calibration-sweep crossings rf-convergence model-test clean
+.PHONY: all deps rtl layout picture plots logic flow gmid channel burst-check check test signoff op trimdac comparator powerup calibration-sweep crossings rf-convergence model-test clean
 
 all: rtl layout
 
@@ -57,6 +57,16 @@ gmid:
 # the whole channel at one corner: calibration, held code and offset, burst
 channel: rtl layout
 	signoff sim $(CONFIG) function --corner $(CORNER) --samples 0
+
+# the function bench's detector rise at typical against the core's at fixed 1 ps steps, outside CI
+# the function run may miss its own rows and still give the rise, so only an error or the
+# comparison fails the target
+BURST_OUT ?= build/burst-check
+burst-check: rtl layout
+	-signoff sim $(CONFIG) function --corner typical --samples 0 --out $(BURST_OUT)/function
+	signoff sim benches/burst.toml burst --corner typical --out $(BURST_OUT)/burst
+	python3 benches/burst_check.py $(BURST_OUT)/function/spec/function/typical/run.log \
+	  $(BURST_OUT)/burst/spec/burst/typical/run.log
 
 op: rtl layout
 	signoff sim $(CONFIG) op --corner $(CORNER) --samples $(SAMPLES)

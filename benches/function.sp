@@ -1,29 +1,51 @@
-* whole channel: calibrate, hold, detect a 35 GHz burst of 50 ns at -34 dBm
+* whole channel: calibrate, hold, detect a 35 GHz burst of 20 ns at -35 dBm
 .include cells/channel.spice
 .include benches/port.inc
 .include benches/whole.inc
 xdut VDD 0 RFIN IREF VOUTP VOUTN DEC CKC SLOW HALF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 DETP DETN channel
-.param prf = 3.981e-7
-.param vpeak = {sqrt(8 * 50 * prf)}
 .param burst_start = 20.2u
-.param burst_length = 50n
-* gear at reltol 1e-3, because the burst is only held to a floor several times below the
-* responsivity
-.options method=gear reltol=1e-3
+.param rf_step = 1p
+.include benches/rf_settings.inc
+.include benches/burst.inc
 
-* burst of a whole number of periods, so the second source cancels the first
-vburst port burst_mid sin(0 {vpeak} 35g {burst_start})
-vcancel burst_mid 0 sin(0 {-vpeak} 35g {burst_start + burst_length})
-* breakpoints every picosecond while the burst is on, because the 35 GHz charge on the
-* detector's small capacitors is below the truncation-error tolerance and larger steps alias
-vforce force 0 pulse(0 1 {burst_start} 1p 1p 0 2p {burst_length / 2p})
-rforce force 0 1k
+* step pacing while the burst is on
+* the truncation-error control alone let the steps grow to 3.6 ps on average, far off the step
+* that the drive is set for, and the rise read 76 % low; three capacitors driven 60 degrees apart
+* hold the steps near rf_step at this truncation tolerance, and the control section checks the
+* mean step
+.param pace_frequency = {0.134 / rf_step}
+.param pace_length = {floor(burst_length * pace_frequency + 0.5) / pace_frequency}
+vpace1 pace1 pace1_end sin(0 1 {pace_frequency} {burst_start})
+vpace1_end pace1_end 0 sin(0 -1 {pace_frequency} {burst_start + pace_length})
+vpace2 pace2 pace2_end sin(0 1 {pace_frequency} {burst_start + 1 / (6 * pace_frequency)})
+vpace2_end pace2_end 0 sin(0 -1 {pace_frequency} {burst_start + 1 / (6 * pace_frequency) + pace_length})
+vpace3 pace3 pace3_end sin(0 1 {pace_frequency} {burst_start + 1 / (3 * pace_frequency)})
+vpace3_end pace3_end 0 sin(0 -1 {pace_frequency} {burst_start + 1 / (3 * pace_frequency) + pace_length})
+cpace1 pace1 0 1f
+cpace2 pace2 0 1f
+cpace3 pace3 0 1f
+
+* two corners 1 ps apart at the burst's start, because a sine's delay sets no breakpoint, and
+* steps of a nanosecond would pass over the burst unseen
+vmark mark 0 pwl(0 0 {burst_start} 0 {burst_start + 1p} 0)
+rmark mark 0 1meg
 
 * burst power as a node voltage, for the control section
 vpower power 0 {prf}
 rpower power 0 1meg
 
+.csparam rf_step = {rf_step}
+.csparam truncation = {7e-3 / rf_tolerance}
+.csparam burst_start = {burst_start}
+.csparam burst_end = {burst_end}
+.csparam read_length = {read_length}
+.csparam read_end = {burst_end + 40n}
+
 .control
+* ngspice takes xtrtol in place of trtol beside the search logic's event-driven nodes; 700 at
+* reltol 1e-5 is the truncation tolerance of the other whole-channel benches (7 at 1e-3)
+set xtrtol = $&truncation
+
 * noise sizing, an estimate, taken at the detector where the chain is linear
 op
 noise v(DETP, DETN) iinject lin 1 100k 100k
@@ -33,21 +55,34 @@ set sigma = $&sigma
 
 alterparam noise_sigma = $sigma
 reset
-save v(power) v(VOUTP) v(VOUTN) v(DONE) v(DEC) v(CKC) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7)
-tran 2n 20.29u 0 10n
+save v(power) v(VOUTP) v(VOUTN) v(DETP) v(DETN) v(DONE) v(DEC) v(CKC) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7)
+tran 2n $&read_end 0 10n
 let supply_volts = @vdd[dc]
 let output = v(VOUTP) - v(VOUTN)
 meas tran done_at when v(DONE)=0.6 rise=1
-meas tran ckc_hold max v(CKC) from=19.1u to=20.29u
+meas tran ckc_hold max v(CKC) from=19.1u to=$&read_end
 let calibration_us = (done_at - 1.25u) * 1e6
+echo "calibration_us = $&calibration_us"
+
+* mean step in the burst, near the step that the drive is set for
+* against fixed 1 ps steps, means of 1.0 ps read the detector rise within 1 % at every corner,
+* and means of 0.85 ps read it 4 % high at slow_cold and 3 % low at fast_hot
+let inside = (time ge burst_start) * (time lt burst_end)
+let burst_step = (burst_end - burst_start) / (mean(inside) * length(time))
+if burst_step lt 0.8 * rf_step or burst_step gt 1.2 * rf_step
+  let burst_step = step_off_the_drive_setting
+end
+let burst_step_ps = burst_step * 1e12
+echo "burst_time_step_ps = $&burst_step_ps"
 
 * held output and the injected output noise in a 40 ns window, from 25 windows of the hold
-meas tran held avg output from=19.2u to=20.2u
+let hold_start = burst_start - 1u
+meas tran held avg output from=$&hold_start to=$&burst_start
 let held_mv = held * 1e3
 let windows = vector(25)
 let index = 0
 while index lt 25
-  let start = 19.2u + index * 40n
+  let start = hold_start + index * 40n
   let stop = start + 40n
   set start = $&start
   set stop = $&stop
@@ -58,21 +93,32 @@ end
 let spread = sqrt(mean((windows - mean(windows))^2) * 25 / 24)
 
 * burst step, read in the 40 ns after the burst ends, around the peak of the chain's response
-meas tran peak avg output from=20.25u to=20.29u
-if time[length(time) - 1] lt 20.2899u
+meas tran peak avg output from=$&burst_end to=$&read_end
+if time[length(time) - 1] lt read_end - 0.1n
   let peak = run_ended_before_the_read_window
 end
 let step = peak - held
 let burst = step / v(power)[0] / 1e6
 let burst_snr = step / spread
+
+* detector rise in the last 10 ns of the burst over the 10 ns before it
+* the injected noise moved this difference by 0.06 to 0.07 mV sigma over pairs of such windows
+* in the hold at typical and slow_cold, 1 to 2 % of the rise, and by 0.12 mV with a held window
+* of 100 ns
+let detector = v(DETP) - v(DETN)
+let detector_start = burst_start - 10n
+let detector_read = burst_end - read_length
+meas tran detector_held avg detector from=$&detector_start to=$&burst_start
+meas tran detector_burst avg detector from=$&detector_read to=$&burst_end
+let detector_mv = (detector_burst - detector_held) * 1e3
 let noise_mv = spread * 1e3
 let step_mv = step * 1e3
-echo "calibration_us = $&calibration_us"
 echo "held_mv = $&held_mv"
 echo "window_noise_mv = $&noise_mv"
 echo "burst_step_mv = $&step_mv"
 echo "burst_snr = $&burst_snr"
 echo "burst_rv = $&burst"
+echo "burst_detector_mv = $&detector_mv"
 
 * decision valid 100 ns before each sampling edge of the search
 let bad_edges = 0

@@ -5,19 +5,11 @@
 .param prf = 1e-7
 .param vpeak = {sqrt(8 * 50 * prf)}
 
-* tolerances tight enough that the rectified rise, a few mV on nodes near 0.6 V, is not lost in
-* the Newton error; trtol keeps the truncation-error control off the fixed step
-.param rf_tolerance = 1e-5
-.options method=trap reltol={rf_tolerance} vntol={rf_tolerance * 1e-4} abstol={rf_tolerance * 1e-10}
-+ chgtol={rf_tolerance * 1e-13} trtol={7e-3 / rf_tolerance}
+.param rf_step = 2p
+.include benches/rf_settings.inc
 
 vdd VDD 0 {vdd}
 iref VDD IREF 10u
-* at fixed steps h the trapezoidal rule answers a drive at f as the circuit would at
-* tan(pi f h) / (pi h), 35.57 GHz for 35 GHz at 2 ps, which detunes the match of loaded q 15;
-* the drive below 35 GHz makes the steps answer at 35 GHz
-.param rf_step = 2p
-.param rf_drive = {atan(3.141592653589793 * 35g * rf_step) / (3.141592653589793 * rf_step)}
 vrf port 0 dc 0 sin(0 {vpeak} {rf_drive})
 * the step as a node, for the control section
 vstep step_time 0 {rf_step}
