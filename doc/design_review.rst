@@ -10,7 +10,8 @@ cases 20 to 25 from a review of the changed plan (cascoded preamplifier with
 bleed loads, cascoded bias, new trim DAC ladder, slower fine filter), made by
 a reviewer who had only the specification and the plan. Case 26 comes from
 the short benches run with the passives and the transistors at opposite
-corners. Each row gives the
+corners. Cases 27 to 29 come from a review of the landed channel, which ran
+its own decks beside a clean-clone CI. Each row gives the
 failing case, its severity, the fix or the reason for none, and the bench or
 test that covers it. No limit of the specification was eased.
 
@@ -172,8 +173,8 @@ test that covers it. No limit of the specification was eased.
      - serious
      - A 50 ns burst at -35 dBm, read in the 40 ns after it ends, must give
        at least 0.3 MV/W and ten standard deviations of 40 ns averages of the
-       output over 1 us of hold. The 35 GHz part is held to 1 ps steps by
-       breakpoints.
+       output over 1 us of hold. The 35 GHz part was held by breakpoints,
+       which read it low (case 28).
      - function bench, rows function_typical and function, and the test of
        its measurement on known waveforms.
    * - 18
@@ -186,14 +187,16 @@ test that covers it. No limit of the specification was eased.
        in its 120 minutes.
      - serious
      - ngspice keeps trtol at 7 with the event-driven bridges (0.4 uV change
-       at the detector), the 35 GHz transients use 1 ps steps and windows
-       from 15 ns of 8 ns and leave out the comparator, the trim DAC has 91
+       at the detector), the 35 GHz transients use 2 ps steps and windows
+       from 12 ns of 6 ns and leave out the comparator, the trim DAC has 91
        ladder devices, the calibration and drift benches use reltol 1e-3
        (unchanged codes) and end at 20.4 us, the injected noise steps every
        40 ns, and the extracted core's parallel MOS fingers are one instance
        each. The clean-clone runs at da27cf6, 1d03705, 8a36a31, 7b349c7 and
        793d3e2, with the model and the logic flow, took 127.6, 116.6, 129.1,
-       121.7 and 135.5 CPU-minutes.
+       121.7 and 135.5 CPU-minutes, and the run at ef6c43b, with the 35 GHz
+       transients at tight tolerances and the function bench's paced burst,
+       124.6.
      - the timed clean-clone CI run named in the README.
    * - 20
      - At fast_hot the trim step is 245 uV and the gain 117, so half a step
@@ -244,12 +247,13 @@ test that covers it. No limit of the specification was eased.
        clip level.
      - minor
      - The chain's gain stays within 10 % of its small-signal value for
-       -0.13 to +0.11 V at the output at slow_cold, +/-0.16 V at typical and
-       +/-0.20 V at fast_hot (a DC sweep of the idle channel, run outside
-       CI). The 50 ns burst at -35 dBm steps the output by 0.2 V at
-       slow_cold and 0.3 V at typical, so the chain compresses the step read
-       there. The burst cannot be made smaller without losing the ten
-       standard deviations at slow_cold. Open.
+       -94 to +118 mV at the output at slow_cold, -133 to +163 mV at
+       typical and -172 to +210 mV at fast_hot (a DC sweep of the idle
+       channel, run outside CI). The 20 ns burst at -35 dBm steps the output
+       by 141 mV at slow_cold and 130 mV at fast_hot, inside that range, and
+       by 267 mV at typical, where the chain compresses it. The function row
+       asks for 0.3 MV/W and ten standard deviations, which the compressed
+       step meets, and the responsivity row carries the linearity.
      - function bench, which prints the step and its ratio to the noise.
    * - 26
      - The locked corners never pair slow transistors with fast passives, or
@@ -264,3 +268,44 @@ test that covers it. No limit of the specification was eased.
        at 1.08 V it is 0.084 step, and with wcs passives at 1.32 V 0.076, so
        the low supply in the heat with the slow passives is the cause. Open.
      - make crossings, outside CI.
+   * - 27
+     - The 35 GHz transients were not converged in tolerance. At the default
+       reltol of 1e-3 each Newton solve may err by about 0.6 mV near 0.6 V,
+       and the core's rise at typical and -50 dBm read 0.881 mV against
+       0.683 mV at reltol 1e-5 or 1e-6. At -40 dBm CI's rises were 18 to
+       29 % high at the three corners.
+     - serious
+     - benches/rf.inc sets reltol 1e-5, vntol 1e-9, abstol 1e-15 and chgtol
+       1e-18 with trtol raised so that the step stays fixed, and the
+       measurement voids a run whose step was cut. The steps are 2 ps with
+       the drive set for them, and the windows end at 30 ns. The rise is
+       within 0.34 % over 2, 1 and 0.5 ps and reltol 1e-5 and 1e-6.
+     - make rf-convergence (recorded in doc/failures.rst), rows
+       responsivity, nep and model_agreement, and the core's responsivity.
+   * - 28
+     - The function bench read its burst wrong. With gear, reltol 1e-3 and
+       1 ps breakpoints under a 10 ns maximum step, the detector rise over
+       40 to 50 ns of a -34 dBm, 50 ns burst read 1.40 mV, against 19.3 mV
+       with trap at a fixed 1 ps step, so function and function_typical
+       failed on the bench and not on the channel.
+     - serious
+     - Trap at the tolerances of the 35 GHz benches from the start of the
+       run, no breakpoints in the burst, steps held near 1 ps by pacing
+       capacitors with the drive set for them, and a 20 ns burst at -35 dBm
+       for ten standard deviations and 0.3 MV/W at every corner. The rise
+       that the bench reads agrees with a fixed 1 ps run of the core within
+       1 % at every corner.
+     - rows function_typical and function, ``make burst-check`` (recorded
+       in the README).
+   * - 29
+     - The model was compared with an unconverged reference. It read 12 to
+       19 % under the transistors, but against converged transients it
+       reads 3 to 4 % over. Its Dicke resolution held the detector's noise
+       alone, at 100 kHz, over a band that missed about 6 % in the skirts.
+     - serious
+     - The model bench compares with the converged transient at -40 dBm
+       alone. The Dicke resolution adds the radiometric and gain-fluctuation
+       terms as a root-sum-square and takes the NEP at the 1 kHz switching
+       frequency, and the noise bandwidth is integrated from 0.5 to
+       140.5 GHz.
+     - model bench, row model_agreement, and the model's tests.

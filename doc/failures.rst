@@ -159,7 +159,8 @@ Burst lost in the noise at slow_cold
   every picosecond while it is on. A 100 ns burst at -40 dBm without them
   read 0.19 MV/W at typical, because larger steps aliased the 35 GHz, and a
   30 ns burst at -36 dBm gave only 6.7 standard deviations of the window
-  noise at slow_cold.
+  noise at slow_cold. The breakpoints later proved to read the burst low,
+  and were removed (the entry "Burst read low with the drawn core").
 
 Operating point aborted in one cold sample
   Sample 16 at slow_cold aborted its first operating point after the latch
@@ -366,47 +367,45 @@ Burst read low with the drawn core
   With the channel on the extracted core and the match retuned for it, the
   50 ns burst read 0.309 MV/W at 9.8 standard deviations of the window noise
   at -35 dBm and 0.295 MV/W at 11.8 at -34 dBm at typical, and 0.22 MV/W at
-  slow_cold. The steps read (118, 86 and 182 mV at typical, slow_cold and
-  fast_hot) follow the chain's output range at each corner, not the
-  responsivity, because the burst overdrives the chain. From the detector's
-  waveform in the responsivity bench and the chain gain, a linear chain would
-  step the output by about 0.4 V at -40 dBm, an estimate. Gear
-  integration adds to the loss. At 1 ps steps it reads the rectified voltage
-  35 % under the trapezoidal rule at 40 ns, because it detunes the match of
-  loaded Q 15 as the trapezoidal rule does at 2 ps. Not fixed. No single
-  burst level meets the row, because the chain stays within 10 % of its gain
-  only to about +/-0.11 V at slow_cold, about 11 standard deviations of the
-  40 ns window noise there, while the responsivity spreads by 2.7 times over
-  the corners. The function rows stand in signoff/pending.
+  slow_cold. The loss was first put down to the burst overdriving the chain,
+  but a DC sweep showed the chain within 10 % of its slope for -133 to
+  +163 mV at typical, -94 to +118 mV at slow_cold and -172 to +210 mV at
+  fast_hot, so the steps read (102, 72 and 167 mV at -34 dBm) were linear.
+  The bench read its own burst wrong. It integrated with gear at reltol
+  1e-3 and held the 35 GHz part with breakpoints every picosecond under a
+  10 ns maximum step. A deck of the core, chain and trim DAC at typical with
+  the same burst read the detector rise over 40 to 50 ns as 19.3 mV with
+  trap at a fixed 1 ps step, 12.7 mV with gear at a fixed 1 ps step, and
+  1.40 mV with gear and the breakpoints. Breakpoints restart the
+  integration at first order and are no maximum step. Fix: the entries
+  "Function burst at one truncation tolerance" and "Burst passed over by
+  large steps".
 
 Match detuned by the integration step
-  Steps longer than 1 ps were tried in the 35 GHz benches to save time.
-  1.5 ps read 18 % low, and at 2 ps the trapezoidal rule read the rectified
-  voltage 37 % under its value at 0.5 ps, because it shifts the resonance of
-  the match by 1.6 %, a large part of the bandwidth of a Q 15 section.
-  Fix: 1 ps steps, which read 0.6 % under 0.5 ps at 40 ns.
+  Steps longer than 1 ps were tried in the 35 GHz benches to save time, with
+  the drive at 35 GHz and the default tolerances. 1.5 ps read 18 % low, and
+  at 2 ps the trapezoidal rule read the rectified voltage 37 % under its
+  value at 0.5 ps, because it shifts the resonance of the match by 1.6 %, a
+  large part of the bandwidth of a Q 15 section. Those figures also carry
+  the tolerance error of the entry "35 GHz transients unconverged in
+  tolerance". Fix: the drive is set for the step (the entry "35 GHz
+  transients answered at 35.14 GHz"), and with the tight tolerances 2 ps
+  reads the rise within 0.3 % of 1 ps at every corner, so the benches run
+  at 2 ps.
 
 Model short of the transistors
   The first model read the responsivity 9.8 %, 8.6 % and 24.5 % under the
-  transistors at -40 dBm at typical, slow_cold and fast_hot, and 16 to 26 %
-  under at -50 dBm. Its inputs were checked against the transistors. A
-  single npn13G2 with a grounded emitter driven at 35 GHz rectifies as
-  I0(a) - 1 to 0.3 % at typical, and 9 % under it at fast_hot. The junction
-  swing in a transient is within 1 % of the .ac figure, with no second
-  harmonic of note. At typical a current driven
-  from DETN into the RF emitter gives a degeneration of 3.63 against the 3.67
-  of I_C R_E / (n_F V_T). In a transient at fast_hot the RF group's base sits
-  0.22 mV above its operating point after 15 ns, IREF 0.15 mV, and the
-  reference and dummy emitters about 0.1 mV. The kit's npn13G2 draws less DC
-  base current under a 35 GHz drive: one device at fast_hot, 2.5 uA and
-  11.2 mV of swing, goes from 2.6 nA to -1.3 nA. The RF group's 16 nA less
-  then flows into Q_REF and across R_B, which accounts for the rise of IREF
-  and of the base. The model holds the base at its operating point. Injected
-  into the RF base in .ac, that 16 nA moves DETP - DETN by only 0.16 mV,
-  because the dummy's base rises with IREF too, against 0.71 mV between
-  model and transistors there. The base current's fall later proved to be an
-  error of the trapezoidal rule (the entry "Transistor responsivity not
-  converged at 1 ps steps").
+  transistors at -40 dBm at typical, slow_cold and fast_hot, and a later one
+  12.0, 19.2 and 13.1 % under. The transistors' transients ran at the
+  default reltol of 1e-3 and read the rise 18 to 29 % high, so the gap was
+  the reference's, not the model's (the entry "35 GHz transients
+  unconverged in tolerance"). A fall of the RF group's DC base current
+  under drive, 38 nA at -40 dBm at typical in those runs, was taken first
+  for a property of the kit's npn13G2 and then for an error of the
+  trapezoidal rule. At the tight tolerances it moves the rise by a few uV,
+  so it was a tolerance artefact too, and no model term stands for it.
+  Fix: the model bench compares the model with the converged transient.
+  The model then reads 3 to 4 % over the transistors at every corner.
 
 Trim DAC slow at fast transistors with slow passives
   With ff transistors, wcs resistors and capacitors, 85 C and 1.08 V
@@ -453,24 +452,70 @@ Trim DAC output resistance read to six digits
   swing was 1.6 % over, a quarter as expected. Fix: benches/rf.inc drives
   at atan(pi 35 GHz h) / (pi h), 34.86 GHz for 1 ps, at which the steps
   answer at 35 GHz. The swing then reads 0.4 % under .ac at both corners.
-  The function bench integrates with gear, which this does not correct.
+  At the tight tolerances of the entry "35 GHz transients unconverged in
+  tolerance", 2 ps steps with their own drive read the rise 0.23, 0.27 and
+  0.19 % over 1 ps steps with theirs (typical, slow_cold, fast_hot), where
+  the match's slope against frequency is steep at slow_cold and fast_hot,
+  so the correction holds.
 
-Transistor responsivity not converged at 1 ps steps
-  With the drive set for the step, the model read 12.0 %, 19.2 % and 13.1 %
-  under the transistors at -40 dBm (typical, slow_cold, fast_hot), and 18 to
-  22 % under at -50 dBm. Node voltages in the transient showed the RF
-  group's DC base current falling by 38 nA at -40 dBm at typical, which
-  raises the RF base and takes current out of R_E. A model term for it, from
-  one device driven at its base, brought the errors to 7.0, 6.9 and 1.8 %,
-  but the fall is an error of the trapezoidal rule. One device at typical
-  with a 17.7 mV swing gave falls of 5.6, 29.6, 16.9, 7.9 and 3.2 nA (four
-  devices) at steps of 1/29, 1/58, 1/116, 1/232 and 1/464 of the period,
-  while its collector rise held within 0.5 %, and a quasi-static base
-  current would rise by 1.5 nA. The term was removed. The channel's
-  responsivity at -40 dBm with 0.25 ps steps is 8.87, 3.76 and 2.65 MV/W,
-  against 9.56, 4.33 and 2.95 at 1 ps, and the model is 5.1 %, 6.9 % and
-  3.4 % under the 0.25 ps figures. At typical the detector rise at -50 dBm
-  was 0.881, 0.803 and 0.745 mV at 1, 0.5 and 0.25 ps. Steps of 0.25 ps
-  take four times as long, and the model bench's two transients would then
-  add about 50 CPU-minutes to CI, beyond its 150. Not fixed;
-  model_agreement stands in signoff/pending with the 1 ps figures.
+35 GHz transients unconverged in tolerance
+  The 35 GHz transients ran at ngspice's default reltol of 1e-3, which lets
+  every Newton solve err by about 0.6 mV on nodes near 0.6 V, while the
+  rectified rise at the detector is 0.7 mV at -50 dBm and 2 to 7 mV at
+  -40 dBm. At typical and -50 dBm the rise read 0.881, 0.803 and 0.745 mV
+  at 1, 0.5 and 0.25 ps, which was taken for an error of the integration.
+  At 1 ps it read 0.881 mV at the default tolerances, 0.723 mV at reltol
+  1e-4 and 0.683 mV at 1e-5 and 1e-6, the same within 0.25 % from 1 to
+  0.25 ps once the tolerances were tight, and at -40 dBm the responsivity
+  read 18 to 29 % high at the three corners. Fix: benches/rf.inc sets reltol 1e-5, vntol 1e-9,
+  abstol 1e-15 and chgtol 1e-18, scaled together from one parameter, with
+  trtol raised in proportion so that the step stays fixed, and the
+  measurement voids a run whose step was cut. make rf-convergence runs the
+  core's transient at typical at 2, 1 and 0.5 ps and at reltol 1e-5 and
+  1e-6. CI's 2 ps at 1e-5 read 6.663 mV at -40 dBm, 2 ps at 1e-6 the same,
+  1 ps 6.648 mV at both tolerances, and 0.5 ps 6.643 and 6.640 mV, so the
+  rise is converged within 0.34 %.
+
+Fixed step cut at the finer tolerance
+  At reltol 1e-6 with trtol 700, the core's transient at 2 ps read the rise
+  9 % under the same run at reltol 1e-5 (6.07 against 6.66 mV at typical).
+  The truncation-error control cut the step below 2 ps, where the drive
+  set for 2 ps is off 35 GHz and detunes the match. Fix: trtol follows the
+  tolerance (700 at 1e-5, 7000 at 1e-6), which gave 6.66 mV again, and the
+  measurement in benches/rectified.inc voids a run with more points than
+  the fixed step gives.
+
+Function burst at one truncation tolerance
+  With the tolerances of the 35 GHz benches from the start of the run and
+  no breakpoints, the truncation-error control was left to place small
+  steps in the burst. For a 50 ns burst at -38 dBm at typical, against
+  7.784 mV at the detector from a fixed 1 ps step, xtrtol 7 read 7.843 mV
+  but took 34 CPU-minutes, and xtrtol 70 read 7.394 mV in 13.5 minutes,
+  because the 20 us calibration paid for the small steps too and the
+  1.2 ps steps of the burst detuned the match at an uncorrected 35 GHz. At
+  xtrtol 700 the steps grew to 3.6 ps and the rise read 76 % low. Fix: the
+  function bench keeps xtrtol 700, and three 1 fF capacitors driven at
+  134 GHz, 60 degrees apart, hold the steps near 1 ps while the burst is
+  on, with the drive set for 1 ps as in benches/rf.inc. The burst is 20 ns
+  at -35 dBm. The bench voids a run whose mean step in the burst leaves 0.8
+  to 1.2 ps, because means of 0.85 ps read the rise 4 % high at slow_cold
+  and 3 % low at fast_hot, which lie on opposite slopes of the match. Each
+  corner's run takes about 4.3 CPU-minutes. ``make burst-check`` compares
+  the rise that the bench reads with a fixed 1 ps run of the same burst on
+  the core with its real loads (benches/burst.sp).
+
+Burst passed over by large steps
+  Without breakpoints a trial run took 14 time points across a 50 ns burst
+  and read 0.002 mV at the detector, because the delay of a sine source
+  sets no breakpoint and the 10 ns maximum step passed over the burst's
+  start. One PWL corner at the start, or corners 47 ns apart, did not help.
+  The earlier bench saw its burst only because a breakpoint of the injected
+  noise, every 40 ns, fell on 20.2 us. Fix: a PWL source with two corners
+  1 ps apart at the burst's start.
+
+Finer tolerance stops the whole-channel calibration
+  The function bench at rf_tolerance 1e-6 stopped with "timestep too
+  small" at 1 us, in the calibration. Its convergence in tolerance was
+  checked at 3e-6 instead, where no figure at typical moved by more than
+  0.13 %, and with the step halved the detector rise moved by 0.1 % at
+  typical and 1.3 % at slow_cold.

@@ -240,3 +240,9 @@ gave 2.97 MHz at typical. At typical the channel's responsivity bench read
 9.45 MV/W and its noise bench an NEP of 0.88 pW/rtHz. The other channel
 benches, and the channel's other corners, were not run with the extracted
 core.
+
+The 35 GHz figures above came from transients at ngspice's default tolerances,
+which read the rise 18 to 29 % high (doc/failures.rst, "35 GHz transients
+unconverged in tolerance"). The converged transients of the clean-clone run
+that the README names give the extracted core 8.12, 3.37 and 2.47 MV/W and
+6.66, 2.71 and 2.11 mV at typical, slow_cold and fast_hot.

@@ -34,21 +34,21 @@ RST_N must stay low for at least 100 us after VDD and IREF are valid, because th
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone at commit 793d3e2, 2026-12-20, with an empty HOME and nothing else running on the machine. Every channel figure comes from the channel with the drawn core extracted (capacitance only, parallel MOS fingers as one instance) and the other blocks as schematics. The run ended with exit 0: SIGNOFF OPEN on the channel, with every failure on a row of signoff/pending, and SIGNOFF PASS on the core. It took 24.7 minutes on 8 cores and 135.5 CPU-minutes (user 134.4, system 1.1), within the 150 that a 2-core machine allows. Earlier clean-clone runs at 7b349c7 (the same figures), 8a36a31, da27cf6 and 1d03705 took 121.7, 129.1, 127.6 and 116.6 CPU-minutes.
+Figures from `bash .ci/run` on a clean clone at commit ef6c43b, 2026-12-21, with an empty HOME and a copy of the specification's lock beside it. Every channel figure comes from the channel with the drawn core extracted (capacitance only, parallel MOS fingers as one instance) and the other blocks as schematics. The run ended with exit 0 and SIGNOFF PASS on both the channel and the core. It took 22.1 minutes on 8 cores and 124.6 CPU-minutes (user 123.5, system 1.1), within the 150 that a 2-core machine allows. Earlier clean-clone runs at 793d3e2, 7b349c7, 8a36a31, da27cf6 and 1d03705 took 135.5, 121.7, 129.1, 127.6 and 116.6 CPU-minutes.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Responsivity at 35 GHz, -40 dBm (MV/W) | at least 0.3 | 9.56 | 4.33 | 2.95 |
-| NEP at 100 kHz (pW/rtHz) | at most 50, stretch 20 | 0.85 | 1.82 | 2.65 |
+| Responsivity at 35 GHz, -40 dBm (MV/W) | at least 0.3 | 8.12 | 3.37 | 2.47 |
+| NEP at 100 kHz (pW/rtHz) | at most 50, stretch 20 | 0.99 | 2.34 | 3.16 |
 | Video bandwidth (MHz) | at least 1 | 2.97 | 2.85 | 3.08 |
-| Offset after calibration, 20 samples (mV) | -40 to 40 | -16.0 to 13.7 | -15.2 to 17.7 | -17.2 to 17.3 |
+| Offset after calibration, 20 samples (mV) | -40 to 40 | -16.0 to 13.7 | -15.2 to 17.7 | -17.2 to 17.2 |
 | Offset before calibration at DETP - DETN, sigma of the samples (mV) | reported | 5.79 | 4.89 | 6.43 |
 | Calibration time after reset release (us) | at most 20 | 17.75 | 17.75 | 17.75 |
 | Supply current in hold (uA) | at most 150 at typical | 91.0 | | |
 | Offset drift -40 to 85 C after a 27 C calibration, 10 samples (mV) | stretch, -40 to 40 | -83.4 to 58.3 (7 of its 20 values, two a sample, outside) | | |
-| Whole channel calibrates, holds and detects a burst | works = 1 | 0 (burst 0.257 MV/W, 9.7 noise sigma, open) | 0 (0.181 MV/W, 7.2 sigma, open) | 1 (0.419 MV/W, 16.0 sigma) |
+| Whole channel calibrates, holds and detects a burst | works = 1 | 1 (burst 0.84 MV/W, 25.4 noise sigma) | 1 (0.45 MV/W, 14.1 sigma) | 1 (0.41 MV/W, 12.6 sigma) |
 | Bias start-up, preamp tail over 2 IREF | at least 0.5 | 1.06 | 0.72 | 1.47 |
-| Model against transistors on responsivity (%) | at most 10 | 12.0 (open) | 19.2 (open) | 13.1 (open) |
+| Model against transistors on responsivity (%) | at most 10 | 3.56 | 3.85 | 3.47 |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
 | Search logic flow: routing violations, setup and hold slack slow and fast (ns), derate (%) | 0, at least 0, 5 | 0; 0.000, 0.327; 0.000, 0.079; 5 | | |
 | Chain gain, 4 supply and temperature points a corner (project row) | 100 to 150 | 111.4 to 133.8 | 110.4 to 134.5 | 113.4 to 133.4 |
@@ -57,7 +57,11 @@ Figures from `bash .ci/run` on a clean clone at commit 793d3e2, 2026-12-20, with
 | Trim DAC error 0.5 us after a code change (steps, project row) | at most 0.1 | 0.003 | 0.001 | 0.025 |
 | Trim range from code 128 (mV, project row) | at least 19.6 | 28.5 | 21.4 | 31.4 |
 
-The chain gain is about 122 at typical. The 35 GHz transients run at 1 ps steps with the drive set to the frequency that those steps answer as 35 GHz. They are not converged: 0.25 ps steps give 8.87, 3.76 and 2.65 MV/W, against which the model is within 5.1, 6.9 and 3.4 % (doc/failures.rst). All three planted faults were caught: the gain2 neutralisation capacitors a hundred times too large failed video_bandwidth, the RF group's emitter resistor drawn at half length failed headroom, and the redundant trial that steps the held code the wrong way failed logic_bench. The core's configuration passed with zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the responsivity row on the extracted core at 9.56 MV/W (typical), 4.33 (slow_cold) and 2.95 (fast_hot). Both setup slacks of the flow read zero because OpenSTA reports the CKC latch, which borrows time, at zero slack.
+The chain gain is about 122 at typical. The 35 GHz transients run the trapezoidal rule at fixed 2 ps steps, with the drive at the frequency that those steps answer as 35 GHz, at reltol 1e-5, vntol 1e-9, abstol 1e-15 and chgtol 1e-18 (benches/rf_settings.inc), because at the default reltol of 1e-3 the Newton error is as large as the rectified rise. All three planted faults were caught: the gain2 neutralisation capacitors a hundred times too large failed video_bandwidth, the RF group's emitter resistor drawn at half length failed headroom, and the redundant trial that steps the held code the wrong way failed logic_bench. The core's configuration passed with zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the responsivity row on the extracted core at 8.12 MV/W (typical), 3.37 (slow_cold) and 2.47 (fast_hot). The model bench reads its Dicke resolution for a 100 K scene in 1 ms as 1569, 1234 and 1834 K at typical, slow_cold and fast_hot, set by the detector's NEP at the 1 kHz switching frequency (1.51, 3.49 and 5.06 pW/rtHz). Both setup slacks of the flow read zero because OpenSTA reports the CKC latch, which borrows time, at zero slack.
+
+`make rf-convergence` ran the core's 35 GHz transient at typical and -40 dBm at 2, 1 and 0.5 ps and at reltol 1e-5 and 1e-6, with the drawn core extracted, at commit cf5d055 (30.4 CPU-minutes). The detector rise read 6.663 mV at CI's 2 ps and 1e-5, 6.663 mV at 2 ps and 1e-6, 6.648 mV at 1 ps at both tolerances, and 6.643 and 6.640 mV at 0.5 ps, so CI's figure is converged within 0.34 %. Runs of the responsivity bench at 2 and 1 ps at slow_cold and fast_hot agreed within 0.27 %.
+
+The function bench calibrates the whole channel from reset, holds the code, and drives a 20 ns burst at -35 dBm through the port and match. It reads the output step in the 40 ns after the burst against 25 windows of 40 ns in the hold, with the chain's noise injected. The bench runs at the tolerances of the 35 GHz benches, and three paced capacitors hold its steps near 1 ps while the burst is on (doc/failures.rst, "Function burst at one truncation tolerance"). `make burst-check` at commit ef6c43b read a detector rise of 8.456 mV in the function bench at typical against 8.428 mV from a fixed 1 ps run of the same burst on the core with its real loads, a ratio of 1.003 (8.0 CPU-minutes). The same comparison at slow_cold and fast_hot gave 3.485 against 3.468 mV and 2.825 against 2.800 mV.
 
 `make calibration-sweep` ran the calibration bench on 100 mismatch samples at slow_cold with seed 7 (samples 70001 to 70100, none of them CI's) at commit 6ad8983, with the drawn core extracted. Every sample ran and held its offset within -21.9 to +19.8 mV. The offset before calibration had a sigma of 3.84 mV (-9.7 to +9.0 mV), and the held codes ran from 69 to 174. The run took 72 CPU-minutes.
 
@@ -74,7 +78,7 @@ Two commands set up and check a fresh machine of this project's kind (with ngspi
 
 `signoff` is a required tool. It is the project's sign-off command and is installed on every machine of this kind. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints.
 
-Other targets: `make op CORNER=slow_cold` prints the headroom of every chain node, `make trimdac SAMPLES=20` the trim DAC's steps and mid-scale transition, `make comparator` the comparator's offset, decision time and filter, `make logic` the search logic's benches, `make flow` takes the search logic through the kit's OpenROAD flow, `make crossings` runs the short benches with the passives and the transistors at opposite corners, `make plots RUN=DIR COMMIT=HASH` redraws the datasheet's plots and its results table from the signoff run in DIR (the build/signoff folder of a clean clone) made at HASH, and `make gmid` regenerates the gm/ID tables in model/. `make layout` draws the core into build/layout/core.gds (gdstk from PyPI, KLayout for the kit's PCells), and `signoff run signoff/core.toml` checks it with DRC, LVS and its extracted responsivity. doc/layout.rst describes the drawing.
+Other targets: `make op CORNER=slow_cold` prints the headroom of every chain node, `make trimdac SAMPLES=20` the trim DAC's steps and mid-scale transition, `make comparator` the comparator's offset, decision time and filter, `make logic` the search logic's benches, `make flow` takes the search logic through the kit's OpenROAD flow, `make crossings` runs the short benches with the passives and the transistors at opposite corners, `make rf-convergence` runs the core's 35 GHz transient at finer steps and tolerances, `make burst-check` compares the function bench's detector rise with a fixed-step run of the core, `make plots RUN=DIR COMMIT=HASH` redraws the datasheet's plots and its results table from the signoff run in DIR (the build/signoff folder of a clean clone) made at HASH, and `make gmid` regenerates the gm/ID tables in model/. `make layout` draws the core into build/layout/core.gds (gdstk from PyPI, KLayout for the kit's PCells), and `signoff run signoff/core.toml` checks it with DRC, LVS and its extracted responsivity. doc/layout.rst describes the drawing.
 
 ## Layout of the repository
 
