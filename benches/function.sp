@@ -35,15 +35,15 @@ vpower power 0 {prf}
 rpower power 0 1meg
 
 .csparam rf_step = {rf_step}
-.csparam truncation = {7e-3 / rf_tolerance}
+.csparam truncation = {rf_truncation}
 .csparam burst_start = {burst_start}
 .csparam burst_end = {burst_end}
 .csparam read_length = {read_length}
 .csparam read_end = {burst_end + 40n}
 
 .control
-* ngspice takes xtrtol in place of trtol beside the search logic's event-driven nodes; 700 at
-* reltol 1e-5 is the truncation tolerance of the other whole-channel benches (7 at 1e-3)
+* ngspice takes xtrtol in place of trtol beside the search logic's event-driven nodes, so the
+* trtol of benches/rf_settings.inc is set here
 set xtrtol = $&truncation
 
 * noise sizing, an estimate, taken at the detector where the chain is linear
@@ -66,7 +66,10 @@ echo "calibration_us = $&calibration_us"
 
 * mean step in the burst, near the step that the drive is set for
 * against fixed 1 ps steps, means of 1.0 ps read the detector rise within 1 % at every corner,
-* and means of 0.85 ps read it 4 % high at slow_cold and 3 % low at fast_hot
+* and means of 0.85 ps read it 4 % high at slow_cold and 3 % low at fast_hot; the band is wide
+* because the paced steps have more than one settled mean (1.0 and 1.15 ps were seen); its ends
+* put the drive 0.14 % low and 0.18 % high, which scales the 0.85 ps errors to about 7 %, an
+* estimate
 let inside = (time ge burst_start) * (time lt burst_end)
 let burst_step = (burst_end - burst_start) / (mean(inside) * length(time))
 if burst_step lt 0.8 * rf_step or burst_step gt 1.2 * rf_step

@@ -517,5 +517,6 @@ Finer tolerance stops the whole-channel calibration
   The function bench at rf_tolerance 1e-6 stopped with "timestep too
   small" at 1 us, in the calibration. Its convergence in tolerance was
   checked at 3e-6 instead, where no figure at typical moved by more than
-  0.13 %, and with the step halved the detector rise moved by 0.1 % at
-  typical and 1.3 % at slow_cold.
+  0.13 %. With the step halved the detector rise moved by -0.1, -1.3 and
+  +1.3 % at typical, slow_cold and fast_hot, and the output step by -0.02,
+  -0.8 and +1.1 % (runs with the decks of commit e0d32d0).

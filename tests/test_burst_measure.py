@@ -1,6 +1,6 @@
 import pytest
 
-from deck import CASES, bench_block, failed, read_numbers, run_deck
+from deck import CASES, bench_block, failed, read_numbers, run_deck, simulate
 
 FIGURES = ["held_mv", "window_noise_mv", "burst_step_mv", "burst_snr", "burst_rv", "burst_detector_mv"]
 
@@ -24,34 +24,24 @@ def run(tmp_path, cases, stop="20.29u"):
 
 
 def run_steps(tmp_path, largest_step):
-    output = run_deck(tmp_path, [
-        "* mean step in the burst on a ramp",
-        (CASES / "burst_steps.cir").read_text(),
-        ".control",
+    output = simulate(tmp_path, "* mean step in the burst on a ramp", "burst_steps.cir", [
         f"tran 1p 40n 0 {largest_step}",
         "let burst_start = 10n",
         "let burst_end = 30n",
         "let rf_step = 1p",
         bench_block("function.sp", "* mean step in the burst", 'echo "burst_time_step_ps'),
-        ".endc",
-        ".end",
     ])
     return output, read_numbers(output, ["burst_time_step_ps"])
 
 
 def run_reference(tmp_path, case, stop="25n"):
-    output = run_deck(tmp_path, [
-        "* detector rise of the fixed-step reference on a known waveform",
-        (CASES / case).read_text(),
-        ".control",
+    output = simulate(tmp_path, "* detector rise of the fixed-step reference on a known waveform", case, [
         f"tran 0.1n {stop} 0 0.1n",
         "let rf_step = 0.1n",
         "let burst_start = 5n",
         "let burst_end = 25n",
         "let read_start = 15n",
         bench_block("burst.sp", "* rise over the quiet level before the burst", 'echo "burst_detector_mv'),
-        ".endc",
-        ".end",
     ])
     return output, read_numbers(output, ["burst_detector_mv"])
 

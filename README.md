@@ -59,9 +59,9 @@ Figures from `bash .ci/run` on a clean clone at commit ef6c43b, 2026-12-21, with
 
 The chain gain is about 122 at typical. The 35 GHz transients run the trapezoidal rule at fixed 2 ps steps, with the drive at the frequency that those steps answer as 35 GHz, at reltol 1e-5, vntol 1e-9, abstol 1e-15 and chgtol 1e-18 (benches/rf_settings.inc), because at the default reltol of 1e-3 the Newton error is as large as the rectified rise. All three planted faults were caught: the gain2 neutralisation capacitors a hundred times too large failed video_bandwidth, the RF group's emitter resistor drawn at half length failed headroom, and the redundant trial that steps the held code the wrong way failed logic_bench. The core's configuration passed with zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the responsivity row on the extracted core at 8.12 MV/W (typical), 3.37 (slow_cold) and 2.47 (fast_hot). The model bench reads its Dicke resolution for a 100 K scene in 1 ms as 1569, 1234 and 1834 K at typical, slow_cold and fast_hot, set by the detector's NEP at the 1 kHz switching frequency (1.51, 3.49 and 5.06 pW/rtHz). Both setup slacks of the flow read zero because OpenSTA reports the CKC latch, which borrows time, at zero slack.
 
-`make rf-convergence` ran the core's 35 GHz transient at typical and -40 dBm at 2, 1 and 0.5 ps and at reltol 1e-5 and 1e-6, with the drawn core extracted, at commit cf5d055 (30.4 CPU-minutes). The detector rise read 6.663 mV at CI's 2 ps and 1e-5, 6.663 mV at 2 ps and 1e-6, 6.648 mV at 1 ps at both tolerances, and 6.643 and 6.640 mV at 0.5 ps, so CI's figure is converged within 0.34 %. Runs of the responsivity bench at 2 and 1 ps at slow_cold and fast_hot agreed within 0.27 %.
+`make rf-convergence` ran the core's 35 GHz transient at typical and -40 dBm at 2, 1 and 0.5 ps and at reltol 1e-5 and 1e-6, with the drawn core extracted, at commit cf5d055 (30.4 CPU-minutes). The detector rise read 6.663 mV at CI's 2 ps and 1e-5, 6.663 mV at 2 ps and 1e-6, 6.648 mV at 1 ps at both tolerances, and 6.643 and 6.640 mV at 0.5 ps, so CI's figure is converged within 0.34 %. Runs of the core's responsivity bench at 2 and 1 ps at slow_cold and fast_hot, with the decks of the same commit, agreed within 0.27 % (2.707 against 2.700 mV and 2.108 against 2.104 mV).
 
-The function bench calibrates the whole channel from reset, holds the code, and drives a 20 ns burst at -35 dBm through the port and match. It reads the output step in the 40 ns after the burst against 25 windows of 40 ns in the hold, with the chain's noise injected. The bench runs at the tolerances of the 35 GHz benches, and three paced capacitors hold its steps near 1 ps while the burst is on (doc/failures.rst, "Function burst at one truncation tolerance"). `make burst-check` at commit ef6c43b read a detector rise of 8.456 mV in the function bench at typical against 8.428 mV from a fixed 1 ps run of the same burst on the core with its real loads, a ratio of 1.003 (8.0 CPU-minutes). The same comparison at slow_cold and fast_hot gave 3.485 against 3.468 mV and 2.825 against 2.800 mV.
+The function bench calibrates the whole channel from reset, holds the code, and drives a 20 ns burst at -35 dBm through the port and match. It reads the output step in the 40 ns after the burst against 25 windows of 40 ns in the hold, with the chain's noise injected. The bench runs at the tolerances of the 35 GHz benches, and three paced capacitors hold its steps near 1 ps while the burst is on (doc/failures.rst, "Function burst at one truncation tolerance"). `make burst-check` at commit ef6c43b read a detector rise of 8.456 mV in the function bench at typical against 8.428 mV from a fixed 1 ps run of the same burst on the core with its real loads, a ratio of 1.003 (8.0 CPU-minutes). The same comparison at slow_cold and fast_hot gave 3.485 against 3.468 mV and 2.825 against 2.800 mV. With the decks of commit e0d32d0, halving the function bench's step (`--at rf_step=0.5p`) moved the output step by -0.02, -0.8 and +1.1 % and the detector rise by -0.1, -1.3 and +1.3 % at typical, slow_cold and fast_hot, and rf_tolerance 3e-6 at typical moved no figure by more than 0.13 %; works stayed 1 and the ratio to the noise at least 12.7.
 
 `make calibration-sweep` ran the calibration bench on 100 mismatch samples at slow_cold with seed 7 (samples 70001 to 70100, none of them CI's) at commit 6ad8983, with the drawn core extracted. Every sample ran and held its offset within -21.9 to +19.8 mV. The offset before calibration had a sigma of 3.84 mV (-9.7 to +9.0 mV), and the held codes ran from 69 to 174. The run took 72 CPU-minutes.
 
