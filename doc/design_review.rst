@@ -196,7 +196,7 @@ test that covers it. No limit of the specification was eased.
        793d3e2, with the model and the logic flow, took 127.6, 116.6, 129.1,
        121.7 and 135.5 CPU-minutes, and the run at ef6c43b, with the 35 GHz
        transients at tight tolerances and the function bench's paced burst,
-       124.6.
+       124.6, and at 9ebb5f7 117.9.
      - the timed clean-clone CI run named in the README.
    * - 20
      - At fast_hot the trim step is 245 uV and the gain 117, so half a step

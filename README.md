@@ -34,7 +34,7 @@ RST_N must stay low for at least 100 us after VDD and IREF are valid, because th
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone at commit ef6c43b, 2026-12-21, with an empty HOME and a copy of the specification's lock beside it. Every channel figure comes from the channel with the drawn core extracted (capacitance only, parallel MOS fingers as one instance) and the other blocks as schematics. The run ended with exit 0 and SIGNOFF PASS on both the channel and the core. It took 22.1 minutes on 8 cores and 124.6 CPU-minutes (user 123.5, system 1.1), within the 150 that a 2-core machine allows. Earlier clean-clone runs at 793d3e2, 7b349c7, 8a36a31, da27cf6 and 1d03705 took 135.5, 121.7, 129.1, 127.6 and 116.6 CPU-minutes.
+Figures from `bash .ci/run` on a clean clone at commit ef6c43b, 2026-12-21, with an empty HOME and a copy of the specification's lock beside it. Every channel figure comes from the channel with the drawn core extracted (capacitance only, parallel MOS fingers as one instance) and the other blocks as schematics. The run ended with exit 0 and SIGNOFF PASS on both the channel and the core. It took 22.1 minutes on 8 cores and 124.6 CPU-minutes (user 123.5, system 1.1), within the 150 that a 2-core machine allows. A last clean-clone run at 9ebb5f7, with an empty HOME and nothing beside the clone (so signoff's lock comparison read N/A), gave the same figures and SIGNOFF PASS on both in 19.8 minutes and 117.9 CPU-minutes (user 116.9, system 1.0). Earlier clean-clone runs at 793d3e2, 7b349c7, 8a36a31, da27cf6 and 1d03705 took 135.5, 121.7, 129.1, 127.6 and 116.6 CPU-minutes.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
