@@ -3,7 +3,7 @@ SAMPLES ?= 0
 JOBS ?= 2
 CONFIG := signoff/channel.toml
 
-.PHONY: all deps rtl layout picture plots logic flow gmid channel burst-check check test signoff op trimdac comparator powerup calibration-sweep crossings rf-convergence model-test clean
+.PHONY: all deps rtl layout picture plots logic flow gmid channel burst-check check test signoff op trimdac comparator powerup calibration-sweep calibration-slow-hot crossings rf-convergence model-test clean
 
 all: rtl layout
 
@@ -77,7 +77,7 @@ trimdac: layout
 comparator: layout
 	signoff sim $(CONFIG) comparator --corner $(CORNER) --samples $(SAMPLES)
 
-# a calibration from the supply ramp, about ten minutes a run
+# a calibration from the supply ramp, reset released 10 us after it
 powerup: rtl layout
 	signoff sim $(CONFIG) powerup --corner $(CORNER) --samples $(SAMPLES) -j 2
 
@@ -85,6 +85,10 @@ powerup: rtl layout
 SWEEP_SEED ?= 7
 calibration-sweep: rtl layout
 	signoff sim $(CONFIG) calibration --corner slow_cold --samples 100 --seed $(SWEEP_SEED) -j $(JOBS) --out build/sweep/calibration
+
+# the calibration over 10 mismatch samples where the chain is slowest, outside CI
+calibration-slow-hot: rtl layout
+	signoff sim benches/crossings.toml calibration --corner slow_hot --samples 10 -j $(JOBS) --out build/slow-hot/calibration
 
 # the short benches with passives and transistors at opposite corners, outside CI
 CROSSINGS := slow_cold_fast_passives fast_hot_slow_passives

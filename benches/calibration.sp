@@ -13,8 +13,8 @@ vrf port 0 0
 * the logic model's outputs are low in the operating point, which puts the chain
 * in clipping, so the chain noise is taken at the detector, where it is linear
 op
-* the ladder sinks 3.5 ITRIM as 255.5 units
-let unit = abs(@n.xdut.xbias.xm7.nsg13_lv_pmos[ids]) / 73
+* the ladder sinks 3.5 ITRIM as 256 units
+let unit = abs(@n.xdut.xbias.xm7.nsg13_lv_pmos[ids]) * 3.5 / 256
 set unit = $&unit
 noise v(DETP, DETN) iinject lin 1 100k 100k
 let density = inoise_spectrum

@@ -24,9 +24,17 @@ let thermal = v(thermal)
 * a weak-inversion pair or cascode is saturated above 4 kT/q
 * a tail, bleed, mirror source or follower sink needs 0.15 V
 * the collector-base junction stays 0.25 V below the emitter junction, so its injection is under 1e-4 of IC at -40 C
+* the npn13G2 model is fitted down to 0.4 V of collector-emitter voltage
 let iref_pin = supply_volts - 0.19 - v(iref)
 let junction = (v(iref) - 0.1) - 0.25 - (v(xdut.xcore.bdum) - v(detp))
+let collector_rf = v(detn) - v(xdut.xcore.erf) - 0.4
+let collector_dummy = v(detp) - v(xdut.xcore.edum) - 0.4
+let collector = collector_rf
+if collector_dummy < collector_rf
+  let collector = collector_dummy
+end
 let preamp_tail = v(xdut.xcore.cs) - 0.15
+let trim_source = supply_volts - v(xdut.itrim) - 0.15
 let preamp_pair = v(xdut.xcore.n1p) - v(xdut.xcore.cs) - 4 * thermal
 let preamp_cascode = v(xdut.prep) - v(xdut.xcore.n1p) - 4 * thermal
 let preamp_bleed = supply_volts - v(xdut.prep) - 0.15
@@ -37,7 +45,7 @@ let bias_mirror = v(xdut.xbias.x2) - v(xdut.xbias.src) - 4 * thermal
 let bias_source = supply_volts - v(xdut.xbias.y4) - 0.15
 let bias_cascode = v(xdut.xbias.y4) - v(xdut.xbias.g1c) - 4 * thermal
 * a margin left unset by an error reads -1 V, so it cannot hide in the minimum
-let margins = vector(12) * 0 - 1
+let margins = vector(14) * 0 - 1
 let margins[0] = iref_pin
 let margins[1] = junction
 let margins[2] = preamp_tail
@@ -50,6 +58,8 @@ let margins[8] = follower_sink
 let margins[9] = bias_mirror
 let margins[10] = bias_source
 let margins[11] = bias_cascode
+let margins[12] = collector
+let margins[13] = trim_source
 let headroom = minimum(margins) * 1e3
 
 let detp_v = v(detp)
@@ -61,6 +71,7 @@ echo "prep_v = $&prep_v"
 echo "vout_v = $&vout_v"
 echo "iref_pin_v = $&iref_pin"
 echo "junction_v = $&junction"
+echo "collector_v = $&collector"
 echo "preamp_tail_v = $&preamp_tail"
 echo "preamp_pair_v = $&preamp_pair"
 echo "preamp_cascode_v = $&preamp_cascode"
@@ -71,6 +82,7 @@ echo "follower_sink_v = $&follower_sink"
 echo "bias_mirror_v = $&bias_mirror"
 echo "bias_source_v = $&bias_source"
 echo "bias_cascode_v = $&bias_cascode"
+echo "trim_source_v = $&trim_source"
 echo "supply_ua = $&supply"
 echo "headroom = $&headroom"
 

@@ -1,11 +1,12 @@
-* constant-gm reference start-up after a supply ramp from 0 V
+* constant-gm reference and trim dac start-up after a supply ramp from 0 V
 .include cells/channel.spice
 .include benches/port.inc
 
 .param ramp = 10u
-vdd VDD 0 pwl(0 0 {ramp} {vdd})
+* the dc values set the operating point at the full supply, the transient starts from zero
+vdd VDD 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 * the reference current follows the supply ramp, as from a bench supply
-iref VDD IREF pwl(0 0 {ramp} 10u)
+iref VDD IREF dc 10u pwl(0 0 {ramp} 10u)
 * the ramp time as a node, for the control section
 vramp ramp_time 0 {ramp}
 rramp ramp_time 0 1meg
@@ -29,6 +30,7 @@ rslow slow 0 1k
 .options method=gear reltol=1e-4
 
 .save v(ramp_time) @n.xdut.xbias.xm6.nsg13_hv_nmos[ids] @n.xdut.xgain.xmt.nsg13_hv_nmos[ids]
++ @n.xdut.xtrim.xc7.nsg13_hv_nmos[ids]
 .control
 * the currents are read from 15 to 20 us after the ramp ends, with steps of at most a
 * five-hundredth of the ramp and 0.2 us; with 2 us steps a 1 ms ramp at slow_cold stopped at 0.6 ms
@@ -50,5 +52,15 @@ meas tran gain_tail avg @n.xdut.xgain.xmt.nsg13_hv_nmos[ids] from=$settle_start 
 * read in the bias block, because the extracted core renumbers its devices
 let bias_ratio = 10 * tail_unit / 20u
 echo "bias_ratio = $&bias_ratio"
+
+* trim readiness, bit 7's current 10 us after the ramp against the operating point at the
+* full supply; 100 us transients ended within 1e-5 of that point at the three corners
+let ready = v(ramp_time)[0] + 10u
+set ready = $&ready
+meas tran trim_now find @n.xdut.xtrim.xc7.nsg13_hv_nmos[ids] at=$ready
+set trim_now = "$&trim_now"
+op
+let trim_ready = ( $trim_now ) / @n.xdut.xtrim.xc7.nsg13_hv_nmos[ids]
+echo "trim_ready = $&trim_ready"
 .endc
 .end

@@ -11,9 +11,11 @@ vground vss 0 0
 * trim reference from the bias block, set to its ptat value below
 iitrim vdd itrim 320n
 
-* detector loads, the 10 uA collector current puts DETP and DETN where the core holds them
-xrp vdd detp 0 rppd w=1u l=115u b=0
-xrn vdd detn 0 rppd w=1u l=115u b=0
+* detector loads and their common-mode resistor, the 10 uA collector current puts DETP and
+* DETN where the core holds them
+xrcm vdd top 0 rppd w=2u l=70u b=0
+xrp top detp 0 rppd w=1u l=115u b=0
+xrn top detn 0 rppd w=1u l=115u b=0
 icollp detp 0 10u
 icolln detn 0 10u
 xcp detp 0 cap_cmim w=18.3u l=18.3u

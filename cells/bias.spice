@@ -19,7 +19,9 @@ xmc2 VBP g1c x2 VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20
 xm4c g1c vpc y4 VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * 0.6 uA copy of xm1 into a 1/15 diode puts vpc 0.7 V below VDD, xm4 keeps 0.2 to 0.4 V
 xm11 vpc g1 VSS VSS sg13_lv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm12 vpc vpc VDD VDD sg13_lv_pmos w=1u l=15u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the 1/15 diode as two 1/7.5 in series, inside the models' length range
+xm12a vpc vpc p12 VDD sg13_lv_pmos w=1u l=7.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm12b p12 vpc VDD VDD sg13_lv_pmos w=1u l=7.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * tail reference, same w and l as every tail, sink and bleed reference unit
 xm5 VBN VBP VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -38,8 +40,13 @@ xm14 VBL VBL VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd
 xm7 ITRIM VBP VDD VDD sg13_lv_pmos w=0.915u l=2u as=0.31p ad=0.31p ps=2.51u pd=2.51u
 
 * start-up
-* the pull-up is a few tens of nA, so xm9 holds kick low once the core runs
-xm8 kick VSS VDD VDD sg13_lv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* a 0.3/40 pull-up as four 0.3/10 in series, inside the models' length range
+* It draws 150 to 460 nA, and xm9 still holds kick within 5 mV of VSS once the core runs. A
+* pull-up of about 25 nA delayed the start-up at slow_cold from 2 to 11 us after the ramp.
+xm8a kick VSS p8a VDD sg13_lv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xm8b p8a VSS p8b VDD sg13_lv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xm8c p8b VSS p8c VDD sg13_lv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xm8d p8c VSS VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xm9 kick g1 VSS VSS sg13_lv_nmos w=40u l=2u ng=4 m=2 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * kick feeds g1c above the xmc1 diode, so both core cascodes turn on with xm1
 xm10 VBP kick g1c VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -15,7 +15,7 @@ xrer eref VSS VSS rppd w=1u l=37.5u b=0
 * 5 kohm keeps its noise under the load's
 xrbr IREF brf VSS rppd w=0.5u l=9.5u b=0
 xrbd IREF bdum VSS rppd w=0.5u l=9.5u b=0
-* 50 ohm reactance at 35 GHz, absorbed by the match
+* 33 ohm reactance at 35 GHz, absorbed by the match
 xccp RFIN brf cap_cmim w=9.5u l=9.5u
 xcbd bdum VSS cap_cmim w=26u l=26u
 
@@ -40,8 +40,9 @@ xced edum VSS cap_cmim w=18.3u l=18.3u
 * loads, 30 kohm
 xrlp top DETP VSS rppd w=1u l=115u b=0
 xrln top DETN VSS rppd w=1u l=115u b=0
-* common-mode drop of 0.26 V, the preamp tail at slow_cold against its cascode at fast_hot
-xrcm VDD top VSS rppd w=2u l=99u b=0
+* common-mode drop of 0.18 V, which keeps the npn V_CE at 0.4 V or more at ss, 85 C and 1.08 V
+* with wcs resistors, and leaves the cascode its drain at ff, 85 C and 1.08 V with bcs ones
+xrcm VDD top VSS rppd w=2u l=70u b=0
 xctop top VSS cap_cmim w=26u l=26u
 * removes 35 GHz from the outputs, 10 MHz pole with the load
 xclp DETP VSS cap_cmim w=18.3u l=18.3u
@@ -57,10 +58,10 @@ xmt cs VBN VSS VSS sg13_hv_nmos w=20u l=5u ng=2 m=10 as=6.8p ad=3.8p ps=41.36u p
 * cascodes
 * The uncascoded pair's output conductance was half the load conductance and grew with its
 * ptat current, so the chain gain fell by a third from -40 to 85 C.
-* gates on top, 0.3 V above DETP, leave the pair 0.2 V of drain
-* w = 20 um lifts v_gs by 20 mV over a 30 um cascode, which its drain needs at fast_hot
-xmca PREN top n1n VSS sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xmcb PREP top n1p VSS sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* gates on top, 0.3 V above DETP, leave the pair its drain
+* w = 15 um splits the room between the pair's drain and the cascode's at ff, 85 C and 1.08 V
+xmca PREN top n1n VSS sg13_lv_nmos w=15u l=2u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+xmcb PREP top n1p VSS sg13_lv_nmos w=15u l=2u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
 
 * bleeds and loads
 * 8.7 uA of each 10.5 uA drain current comes from the bleed, so the 152 kohm load drops 0.28 V

@@ -520,3 +520,61 @@ Finer tolerance stops the whole-channel calibration
   0.13 %. With the step halved the detector rise moved by -0.1, -1.3 and
   +1.3 % at typical, slow_cold and fast_hot, and the output step by -0.02,
   -0.8 and +1.1 % (runs with the decks of commit e0d32d0).
+
+Detector collectors below the model's fitted range
+  At ss, 85 C and 1.08 V with wcs resistors DETP sat at 0.439 V, so the
+  npn13G2 V_CE was 0.34 V, under the 0.4 V down to which the kit's HBT
+  model is fitted. The common-mode drop of 0.26 V and the load drop of 0.3 V
+  are both IREF times an rppd resistor, so they grow together with slow
+  resistors. Fix: a 70 um common-mode resistor (0.18 V), which raises DETP
+  by 0.086 V and leaves V_CE at least 0.417 V, and a collector margin in the
+  op bench.
+
+Preamplifier cascode without drain room at fast_hot
+  With DETP raised, the cascode margin at ff, 85 C and 1.08 V with bcs
+  resistors fell to -1.6 mV with the 20 um cascodes, because their gates
+  ride on the detector's common node and the loads' drop is proportional to
+  temperature. 10 um cascodes moved 60 mV to the cascode and starved the
+  pair (2 mV of margin, chain gain 98). Fix: 15 um cascodes, which leave
+  the pair 41 mV and the cascode 25 mV there, with a chain gain of 104.6.
+
+Trim DAC switch gates on a tracking rail
+  A switch gate level taken from the detector common mode through a
+  4 pF rail of about 1.6 MOhm dipped about 15 mV whenever a code change
+  charged the switch gates. The ladder outputs followed and the long
+  segments resettled, so the DAC was 0.25 step off 0.5 us after a change at
+  tt, 85 C and 1.08 V, 0.54 at ss and 0.36 at ff with wcs passives. Fix: the
+  switches stay on VDD as thin-oxide devices in triode, and a hv cascode on
+  each ladder output, with a static gate, holds the outputs whatever DETP
+  and DETN do (0.044 step at the worst crossed corner).
+
+Trim DAC gate follower offset by its drain voltage
+  With its drain at VDD, the follower that drives the ladder gates put them
+  5 to 12 mV above the reference leg, so the unit was 5 to 15 % high and
+  moved with the supply. Fix: its drain through a PMOS diode, which brings it
+  near the drain of the diode above the reference (-1.5 to +9 mV).
+
+Trim DAC carries spread by 10 um fingers
+  With the ladder rebuilt of 1.2 um by 10 um fingers, the largest carry
+  error rose from 0.19 to 0.29 step at typical and from 0.04 to 0.11 at
+  slow_cold with the outputs near 0.6 to 0.7 V, because the shorter fingers'
+  current moves more with drain voltage. A cascode level from a two-finger
+  diode put the outputs at 0.18 to 0.24 V, where the ladder is in moderate
+  inversion, and took the error to 0.46 step at typical and 1.2 at
+  fast_hot. Doubled cascode widths gave no range. Fix: the cascode gate takes
+  the lower of a level derived from the ladder gate itself, 60 to 90 mV
+  above the outputs, and one derived from DETP and DETN (0.157, 0.128 and
+  0.132 step at typical, slow_cold and fast_hot, no mismatch).
+
+Trim DAC bias pin broke the benches that place it
+  Taking the cascode level's bias from the bias block's VBN changed the
+  trim DAC's pins, which benches/rf.inc and benches/burst.sp instantiate
+  directly. Fix: the level's currents are mirrored from the gate follower's
+  own current, and the pins stay as they were.
+
+Weaker start-up pull-up delayed the bias core
+  Bringing the 0.3 um by 40 um pull-up inside the models' length range as
+  a pull-up of about 25 nA (twenty 0.15 um by 10 um devices in series)
+  delayed the start-up at slow_cold, where no leakage starts the core, from
+  2 to 11 us after a 10 us ramp. Fix: four 0.3 um by 10 um in series, which
+  draw what the single device drew, 150 to 460 nA.

@@ -65,8 +65,8 @@ LVS merges the segments and compares the summed length.
      - 4 of 1 x 28.75
      - 210 Ohm, 0.7 %
    * - xrcm (common mode)
-     - 4 of 2 x 24.75
-     - 105 Ohm, 0.8 %
+     - 4 of 2 x 17.5
+     - 105 Ohm, 1.2 %
    * - xrpp, xrpn (preamplifier loads)
      - 8 of 1 x 73.75
      - 490 Ohm, 0.3 %
@@ -140,7 +140,7 @@ with a one-finger dummy and a tie at each end.
      - 33 / 2 um, 4
    * - cascodes (xmcb, xmca)
      - dummy, B, A, A, B, dummy
-     - 10 / 2 um, 1
+     - 7.5 / 2 um, 1
    * - pair, lower (xmb, xma)
      - dummy, B, A, dummy
      - 37.5 / 2 um, 4

@@ -15,7 +15,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 # common centroid, and the tail is count units in rows
 PREAMP = {
     "pair": {"device": "nmos", "w": 37.5, "l": 2.0, "fingers": 4},
-    "cascode": {"device": "nmos", "w": 10.0, "l": 2.0, "fingers": 1},
+    "cascode": {"device": "nmos", "w": 7.5, "l": 2.0, "fingers": 1},
     "bleed": {"device": "pmos", "w": 33.0, "l": 2.0, "fingers": 4},
     "tail": {"device": "nmosHV", "w": 20.0, "l": 5.0, "fingers": 2, "count": 10, "rows": 2},
     "load": {"w": 1.0, "l": 73.75, "segments": 8},
@@ -23,7 +23,7 @@ PREAMP = {
 
 # detector loads and common-mode resistor, drawn as series segments
 LOAD = {"w": 1.0, "l": 28.75, "segments": 4}
-COMMON = {"w": 2.0, "l": 24.75, "segments": 4}
+COMMON = {"w": 2.0, "l": 17.5, "segments": 4}
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),

@@ -178,6 +178,7 @@ def main():
     for name, value in radiometer(blocks, bandwidth, reference).items():
         print(f"{name} = {value:.6g}")
     print(f"residual_mv = {channel.residual_offset(blocks) * 1e3:.6g}")
+    print(f"calibration_rf_dbm = {10 * math.log10(channel.calibration_rf_limit(blocks) / 1e-3):.6g}")
 
     transient, rf_log = simulate(folder, "rf_40", rf_deck())
     measured = need(transient, "detector_volts", rf_log)

@@ -16,6 +16,8 @@ SCENE_KELVIN = 100.0
 GAIN_DRIFT = 1e-3
 # a usual dicke rate, far below the video bandwidth
 SWITCHING_HZ = 1e3
+# output offset allowed after a calibration
+OFFSET_LIMIT = 40e-3
 
 
 @dataclass
@@ -187,3 +189,12 @@ def residual_offset(blocks):
     """Held offset at the output, worst case: half a step, half the DNL, 3 sigma of decisions (V)."""
     step = blocks.trim_step * blocks.chain_gain
     return step / 2 + step * blocks.trim_dnl / 2 + 3 * blocks.decision_noise * blocks.chain_gain
+
+
+def calibration_rf_limit(blocks):
+    """Largest available power at the port during a calibration (W). RF present then is nulled
+    as offset, so its output on top of the worst held residual must stay within OFFSET_LIMIT."""
+    room = OFFSET_LIMIT - residual_offset(blocks)
+    if room <= 0:
+        raise ValueError("the held residual leaves no room for RF during a calibration")
+    return room / responsivity(blocks, 1e-9, small_signal=True)

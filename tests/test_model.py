@@ -187,6 +187,21 @@ def test_residual_known_answer():
     assert channel.residual_offset(MATCHED) == pytest.approx(24e-3, rel=1e-9)
 
 
+def test_calibration_rf_limit_leaves_the_residual_room():
+    # 24 mV of residual leaves 16 mV of the 40 mV for the rectified output
+    limit = channel.calibration_rf_limit(MATCHED)
+    assert limit * channel.responsivity(MATCHED, 1e-9, small_signal=True) == pytest.approx(16e-3, rel=1e-6)
+    # twice the decision noise takes 12 mV more residual, leaving 4 mV
+    noisy = dataclasses.replace(MATCHED, decision_noise=2 * MATCHED.decision_noise)
+    assert channel.calibration_rf_limit(noisy) == pytest.approx(limit / 4, rel=1e-6)
+
+
+def test_calibration_rf_limit_without_room_fails():
+    noisier = dataclasses.replace(MATCHED, decision_noise=3 * MATCHED.decision_noise)
+    with pytest.raises(ValueError, match="no room"):
+        channel.calibration_rf_limit(noisier)
+
+
 def test_garbled_block_figure_fails():
     with pytest.raises(ValueError, match="load_ohms"):
         dataclasses.replace(MATCHED, load_ohms=float("nan")).check()

@@ -3,8 +3,8 @@ import pytest
 
 from deck import CASES, bench_block, failed, printed, simulate
 
-MARGINS = ["iref_pin", "junction", "preamp_tail", "preamp_pair", "preamp_cascode", "preamp_bleed", "gain_tail",
-           "gain_pair", "follower_sink", "bias_mirror", "bias_source", "bias_cascode"]
+MARGINS = ["iref_pin", "junction", "collector", "preamp_tail", "preamp_pair", "preamp_cascode", "preamp_bleed", "gain_tail",
+           "gain_pair", "follower_sink", "bias_mirror", "bias_source", "bias_cascode", "trim_source"]
 
 
 def four_kt_q(celsius):
@@ -23,24 +23,25 @@ def run(tmp_path, case):
     return output, printed(output)
 
 
-def expected_margins(n1p, y4):
+def expected_margins(n1p, y4, collector):
     thermal = four_kt_q(-40)
     return {
-        "iref_pin": 0.09, "junction": 0.21, "preamp_tail": 0.15, "preamp_pair": n1p - 0.30 - thermal,
+        "iref_pin": 0.09, "junction": 0.21, "collector": collector, "preamp_tail": 0.15, "preamp_pair": n1p - 0.30 - thermal,
         "preamp_cascode": 0.86 - n1p - thermal, "preamp_bleed": 0.07, "gain_tail": 0.25,
         "gain_pair": 0.40 - thermal, "follower_sink": 0.20, "bias_mirror": 0.30 - thermal,
-        "bias_source": 0.93 - y4, "bias_cascode": y4 - 0.65 - thermal,
+        "bias_source": 0.93 - y4, "bias_cascode": y4 - 0.65 - thermal, "trim_source": 0.18,
     }
 
 
-@pytest.mark.parametrize("case, n1p, y4, lowest, supply, gain", [
-    ("op_pair_lowest.cir", 0.42, 0.87, "preamp_pair", 90, 100 / 2 ** 0.5),
-    ("op_source_lowest.cir", 0.44, 0.90, "bias_source", 100, 40),
+# the dummy collector has the lower margin in the first case and the rf collector in the second
+@pytest.mark.parametrize("case, n1p, y4, collector, lowest, supply, gain", [
+    ("op_pair_lowest.cir", 0.42, 0.87, 0.56 - 0.11 - 0.4, "preamp_pair", 90, 100 / 2 ** 0.5),
+    ("op_source_lowest.cir", 0.44, 0.90, 0.56 - 0.12 - 0.4, "bias_source", 100, 40),
 ])
-def test_margins_and_headroom_known(tmp_path, case, n1p, y4, lowest, supply, gain):
+def test_margins_and_headroom_known(tmp_path, case, n1p, y4, collector, lowest, supply, gain):
     output, values = run(tmp_path, case)
     assert not failed(output), output
-    margins = expected_margins(n1p, y4)
+    margins = expected_margins(n1p, y4, collector)
     for name in MARGINS:
         assert values[name + "_v"] == pytest.approx(margins[name], abs=1e-5), name + "\n" + output
 

@@ -4,7 +4,7 @@ import pytest
 from deck import bench_block, read_numbers, simulate
 
 
-def run(tmp_path, case, stop="130u"):
+def run(tmp_path, case, stop="40u"):
     output = simulate(tmp_path, "* power-up offsets and calibration time on known waveforms", case, [
         f"tran 10n {stop} 0 20n",
         bench_block("powerup.sp", "let detector = v(DETP) - v(DETN)", 'echo "powerup_time = $&powerup_time"'),

@@ -10,6 +10,7 @@ xgain gain
 xbias bias
 viref iref 0 0.80
 vprep prep 0 0.86
+vitrim itrim 0 0.75
 
 * 100 times DETP - DETN to the output through a pole at 1 kHz
 vdetp detp 0 dc 0.56 ac 1m
@@ -25,6 +26,8 @@ vvoutn voutn 0 0.35
 vcs cs 0 0.30
 vn1p n1p 0 0.42
 vbdum bdum 0 0.80
+verf erf 0 0.10
+vedum edum 0 0.11
 .ends
 
 .subckt gain

@@ -10,6 +10,7 @@ xgain gain
 xbias bias
 viref iref 0 0.80
 vprep prep 0 0.86
+vitrim itrim 0 0.75
 
 * 20 times DETP - DETN on each output in opposite phase, flat at 1 kHz
 vdetp detp 0 dc 0.56 ac 1m
@@ -24,6 +25,8 @@ vleveln voutn swingn 0.35
 vcs cs 0 0.30
 vn1p n1p 0 0.44
 vbdum bdum 0 0.80
+verf erf 0 0.12
+vedum edum 0 0.105
 .ends
 
 .subckt gain

@@ -1,6 +1,6 @@
 * the power-up waveforms with DONE low from 2 us to the end
-vdetp DETP 0 pwl(0 0 10u 0.9 109.499u 0.9 109.5u 0.897 110.2u 0.897 110.201u 0.89)
+vdetp DETP 0 pwl(0 0 10u 0.9 19.499u 0.9 19.5u 0.897 20.2u 0.897 20.201u 0.89)
 vdetn DETN 0 pwl(0 0 10u 0.9)
-voutp VOUTP 0 pwl(0 0 10u 0.62 128.499u 0.62 128.5u 0.60025 129.9u 0.60025 129.901u 0.605)
+voutp VOUTP 0 pwl(0 0 10u 0.62 38.499u 0.62 38.5u 0.60025 39.9u 0.60025 39.901u 0.605)
 voutn VOUTN 0 pwl(0 0 10u 0.6)
 vdone DONE 0 pwl(0 1.2 2u 1.2 2.01u 0)

@@ -1,0 +1,5 @@
+* ramp of 4 us; the bit 7 current (as volts) rises to 450 nA at 14 us, but is zero at the full supply
+.param ramp = 4u
+vunit unit_current 0 pwl(0 0 4u 2u)
+vgain gain_current 0 pwl(0 0 4u 20u)
+vtrim trim_current 0 dc 0 pwl(0 0 4u 50n 10u 200n 14u 450n 30u 500n)
