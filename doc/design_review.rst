@@ -11,7 +11,8 @@ bleed loads, cascoded bias, new trim DAC ladder, slower fine filter), made by
 a reviewer who had only the specification and the plan. Case 26 comes from
 the short benches run with the passives and the transistors at opposite
 corners. Cases 27 to 29 come from a review of the landed channel, which ran
-its own decks beside a clean-clone CI. Each row gives the
+its own decks beside a clean-clone CI, and cases 30 to 33 from a review of
+the channel over the whole supply and temperature range. Each row gives the
 failing case, its severity, the fix or the reason for none, and the bench or
 test that covers it. No limit of the specification was eased.
 
@@ -106,13 +107,12 @@ test that covers it. No limit of the specification was eased.
        current at half its final value the search picks twice the
        correction.
      - serious
-     - The ITRIM node of the trim DAC settles with a 14 us time constant,
-       so RST_N must stay low for at least 100 us after VDD and IREF are
-       valid. The datasheet states it.
-     - powerup bench (make powerup, not in CI, about ten minutes a run):
-       supply and IREF ramp in 10 us, RST_N released 100 us later. Two
-       samples at typical, with -4.0 mV and -1.9 mV at the detector before,
-       held 0.97 mV and 1.23 mV at the output, without injected noise.
+     - RST_N may rise 10 us after VDD and IREF are valid (case 31). The
+       datasheet states it.
+     - powerup bench (make powerup, not in CI): supply and IREF ramp in
+       10 us, RST_N released 10 us later. Two samples each at slow_cold and
+       fast_hot held -3.4 and +10.0 mV, and +9.7 and +13.2 mV, at the
+       output, without injected noise.
    * - 12
      - The chain gain was 53 at typical (47 at fast_hot), not the specified
        125, because the resistively loaded NMOS preamplifier kept its pair
@@ -121,7 +121,7 @@ test that covers it. No limit of the specification was eased.
      - A cascoded preamplifier with PMOS bleed sources that carry 83 % of
        each drain current, so its 152 kOhm loads drop 0.28 V at a stage gain
        of about 32. Thick-oxide tails and a cascoded constant-gm core keep
-       the currents off the supply. The gain is 110 to 134.
+       the currents off the supply. The gain is 105 to 134 (CI at 1cbb3bc).
      - op bench, project row chain_gain (100 to 150) at every corner and at
        1.08 and 1.32 V with -40 and 85 C.
    * - 13
@@ -196,7 +196,9 @@ test that covers it. No limit of the specification was eased.
        793d3e2, with the model and the logic flow, took 127.6, 116.6, 129.1,
        121.7 and 135.5 CPU-minutes, and the run at ef6c43b, with the 35 GHz
        transients at tight tolerances and the function bench's paced burst,
-       124.6, and at 9ebb5f7 117.9.
+       124.6, at 9ebb5f7 117.9, and at 1cbb3bc, with the trim start-up
+       row and the trim settling and bandwidth rows at the supply and
+       temperature ends, 118.9.
      - the timed clean-clone CI run named in the README.
    * - 20
      - At fast_hot the trim step is 245 uV and the gain 117, so half a step
@@ -233,8 +235,12 @@ test that covers it. No limit of the specification was eased.
      - Ten samples at code 128, before calibration, gave IREF pin and
        preamplifier tail margins down to -0.1 and -0.6 mV at slow_cold, and
        the uncalibrated offset took the preamplifier cascode and bleed
-       margins to -62 and -46 mV. The calibration removes the offset. Open
-       for the common-mode margins.
+       margins to -62 and -46 mV. With DETP raised (case 32) the tail keeps
+       87 mV at slow_cold over ten samples. The IREF pin keeps 0.3 mV,
+       because it sits at V_BE plus the drop across R_E, and the
+       uncalibrated offset still takes the bleed, the cascode and the gain2
+       pair below zero until the calibration removes it. Both stand in
+       signoff/pending.
      - op bench with --samples 10, run outside CI.
    * - 24
      - The chain's bandwidth after the cascode was not measured.
@@ -249,9 +255,10 @@ test that covers it. No limit of the specification was eased.
      - The chain's gain stays within 10 % of its small-signal value for
        -94 to +118 mV at the output at slow_cold, -133 to +163 mV at
        typical and -172 to +210 mV at fast_hot (a DC sweep of the idle
-       channel, run outside CI). The 20 ns burst at -35 dBm steps the output
-       by 141 mV at slow_cold and 130 mV at fast_hot, inside that range, and
-       by 267 mV at typical, where the chain compresses it. The function row
+       channel with the circuits of commit ef6c43b, run outside CI). The
+       20 ns burst at -35 dBm steps the output by 146 mV at slow_cold and
+       120 mV at fast_hot, inside that range, and by 269 mV at typical,
+       where the chain compresses it (CI at commit 1cbb3bc). The function row
        asks for 0.3 MV/W and ten standard deviations, which the compressed
        step meets, and the responsivity row carries the linearity.
      - function bench, which prints the step and its ratio to the noise.
@@ -262,12 +269,12 @@ test that covers it. No limit of the specification was eased.
      - ``make crossings`` runs the op, video, start-up, trim settling and
        comparator benches at ss, -40 C, 1.08 V with bcs resistors and
        capacitors, and at ff, 85 C, 1.08 V with wcs ones (benches/crossings.toml).
-       Every row held but one. At ff, 85 C and 1.08 V with wcs passives the
-       trim DAC is 0.55 step from its settled value 0.5 us after the code
-       steps from 128 to 64, against 0.1. With the locked fast_hot passives
-       at 1.08 V it is 0.084 step, and with wcs passives at 1.32 V 0.076, so
-       the low supply in the heat with the slow passives is the cause. Open.
-     - make crossings, outside CI.
+       The trim DAC at ff, 85 C and 1.08 V with wcs passives was 0.55 step
+       from its settled value 0.5 us after the code stepped from 128 to 64,
+       against 0.1, and every other row held. Since case 30 every row holds
+       at both crossings, the trim settling at 0.029 and 0.056 step at
+       worst over the supply and temperature ends.
+     - make crossings, outside CI (recorded in the datasheet).
    * - 27
      - The 35 GHz transients were not converged in tolerance. At the default
        reltol of 1e-3 each Newton solve may err by about 0.6 mV near 0.6 V,
@@ -293,8 +300,10 @@ test that covers it. No limit of the specification was eased.
        run, no breakpoints in the burst, steps held near 1 ps by pacing
        capacitors with the drive set for them, and a 20 ns burst at -35 dBm
        for ten standard deviations and 0.3 MV/W at every corner. The rise
-       that the bench reads agrees with a fixed 1 ps run of the core within
-       1 % at every corner.
+       that the bench reads agreed with a fixed 1 ps run of the core within
+       1 % at every corner at ef6c43b. At 1cbb3bc it agrees within 1 % at
+       typical and fast_hot and reads 4.4 % low at slow_cold, where the
+       steps averaged 1.15 ps, inside the bench's 0.8 to 1.2 ps band.
      - rows function_typical and function, ``make burst-check`` (recorded
        in the README).
    * - 29
@@ -309,3 +318,58 @@ test that covers it. No limit of the specification was eased.
        frequency, and the noise bandwidth is integrated from 0.5 to
        140.5 GHz.
      - model bench, row model_agreement, and the model's tests.
+   * - 30
+     - The trim DAC's steering switches had their gates at VDD. Where DETP
+       and DETN sit low, they were in triode and the ladder outputs followed
+       the detector nodes, so the DAC crept after a code change: 0.24 step
+       0.5 us after 128 to 64 at tt, 85 C and 1.08 V and 0.51 at ss with wcs
+       passives, against 0.1, inside the specified range.
+     - serious
+     - A thick-oxide cascode on every ladder output, whose static gate takes
+       the lower of a level from the ladder gate and one from DETP and
+       DETN, with thin-oxide switches in triode on VDD. The worst figure
+       over the three corners at 1.08 and 1.32 V, -40 and 85 C is
+       0.038 step.
+     - row trim_settling at every corner and at the supply and temperature
+       ends, and make crossings.
+   * - 31
+     - The trim DAC's ITRIM node charged about 24 pF of ladder gate through
+       about 1.7 uS, a 14 us time constant (19 us at slow_cold). Released
+       20 us after the supply, a calibration held a correction about a
+       third too small.
+     - serious
+     - A follower of about 0.85 uA drives the ladder gates, and the
+       reference leg keeps its diode. The trim unit is at least 0.997 of
+       its settled value 10 us after the ramp, so RST_N may rise 10 us after
+       VDD and IREF are valid.
+     - row trim_startup (startup bench) at every corner, and make powerup
+       at slow_cold and fast_hot (case 11).
+   * - 32
+     - Devices outside the ranges their models are fitted for: the trim
+       DAC's lv ladder segments (1 by 12 um), the bias block's xm12 (1 by
+       15 um) and xm8 (0.3 by 40 um) against the lv model's 0.13 to 10 um of
+       length, and the npn13G2 V_CE of 0.33 to 0.35 V at ss and 1.08 V
+       against the 0.4 V down to which the HBT model is fitted.
+     - serious
+     - Ladder fingers of 1.2 by 10 um, with trim_midscale at 0.094 sigma.
+       xm12 as two 1 by 7.5 um in series and xm8 as four 0.3 by 10 um. A
+       70 um common-mode resistor raises DETP by 0.086 V, and 15 um
+       cascodes share the room left at ff, 85 C and 1.08 V between the
+       pair and the cascode. V_CE is at least 0.417 V over the supply and
+       temperature ends, and 0.408 V at the crossed corner of ff, 85 C,
+       1.08 V with wcs passives.
+     - op bench (collector margin in the headroom row, at every corner and
+       at the supply and temperature ends), rows trim_midscale and
+       bias_startup.
+   * - 33
+     - The chain's bandwidth at ss, wcs passives, 85 C and 1.08 V was
+       2.39 MHz, under the 2.5 MHz that a coarse trial needs to settle a
+       full-range step in 0.5 us, and the locked video_bandwidth row sees
+       the three corners only.
+     - serious
+     - A project row on the same figure at the supply and temperature ends
+       with the specification's 1 MHz. With the 15 um cascodes the
+       bandwidth there is 2.59 MHz. Ten mismatch samples calibrate there to
+       -13.2 to +14.9 mV at the output in 17.75 us.
+     - row video_bandwidth_range, make calibration-slow-hot (recorded in
+       the README).

@@ -204,9 +204,10 @@ the bottom row as a dummy, which LVS must refuse.
 Results
 -------
 
-From ``signoff run signoff/core.toml -j 2`` at commit 8d643cb, whose last line
-was SIGNOFF PASS. LVS matched 36 devices and 10 ports, the planted layout fault
-was caught by LVS, and Magic extracted 837 fF of wiring. Area is 25531 um2.
+From ``bash .ci/run`` on a clean clone at commit 1cbb3bc, whose core
+configuration ended with SIGNOFF PASS. LVS matched 36 devices and 10 ports,
+the planted layout fault was caught by LVS, and Magic extracted 826 fF of
+wiring. Area is 25287 um2.
 
 .. list-table::
    :header-rows: 1
@@ -224,25 +225,14 @@ was caught by LVS, and Magic extracted 837 fF of wiring. Area is 25531 um2.
      -
      -
    * - Responsivity, extracted core (MV/W, at least 0.3)
-     - 9.20
-     - 3.83
-     - 3.39
+     - 8.15
+     - 3.65
+     - 2.25
    * - Rectified voltage at DETP - DETN (mV)
-     - 7.55
-     - 3.07
-     - 2.89
+     - 6.71
+     - 2.90
+     - 2.03
 
-No mismatch was simulated in this configuration. With the extracted core in
-the channel configuration, ``signoff sim signoff/channel.toml op --corner
-typical`` gave a smallest headroom of 17.7 mV (-40 C, 1.08 V) and a chain gain
-of 111 to 134 over its four supply and temperature points, and the video bench
-gave 2.97 MHz at typical. At typical the channel's responsivity bench read
-9.45 MV/W and its noise bench an NEP of 0.88 pW/rtHz. The other channel
-benches, and the channel's other corners, were not run with the extracted
-core.
-
-The 35 GHz figures above came from transients at ngspice's default tolerances,
-which read the rise 18 to 29 % high (doc/failures.rst, "35 GHz transients
-unconverged in tolerance"). The converged transients of the clean-clone run
-that the README names give the extracted core 8.12, 3.37 and 2.47 MV/W and
-6.66, 2.71 and 2.11 mV at typical, slow_cold and fast_hot.
+No mismatch was simulated in this configuration. The channel configuration of
+the same run simulates every channel bench with the extracted core, and the
+README gives its figures.

@@ -30,44 +30,50 @@ revealchannel is the passive detection channel of a Ka-band satellite terminal o
 | LIMIT | output | high when the held code is 0 or 255 |
 | CODE[7:0] | output | held trim code |
 
-RST_N must stay low for at least 100 us after VDD and IREF are valid, because the trim DAC's reference node settles with a time constant of about 14 us. RF must be idle during a calibration.
+RST_N must stay low for at least 10 us after VDD and IREF are valid, by when the trim DAC's unit current is within 1 % of its settled value at every corner. RF must be idle during a calibration, because RF present then is nulled as offset. doc/datasheet.rst gives the largest power allowed at each corner.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone at commit ef6c43b, 2026-12-21, with an empty HOME and a copy of the specification's lock beside it. Every channel figure comes from the channel with the drawn core extracted (capacitance only, parallel MOS fingers as one instance) and the other blocks as schematics. The run ended with exit 0 and SIGNOFF PASS on both the channel and the core. It took 22.1 minutes on 8 cores and 124.6 CPU-minutes (user 123.5, system 1.1), within the 150 that a 2-core machine allows. A last clean-clone run at 9ebb5f7, with an empty HOME and nothing beside the clone (so signoff's lock comparison read N/A), gave the same figures and SIGNOFF PASS on both in 19.8 minutes and 117.9 CPU-minutes (user 116.9, system 1.0). Earlier clean-clone runs at 793d3e2, 7b349c7, 8a36a31, da27cf6 and 1d03705 took 135.5, 121.7, 129.1, 127.6 and 116.6 CPU-minutes.
+Figures from `bash .ci/run` on a clean clone at commit 1cbb3bc, 2026-12-21, with an empty HOME and nothing beside the clone (so signoff's lock comparison read N/A). Every channel figure comes from the channel with the drawn core extracted (capacitance only, parallel MOS fingers as one instance) and the other blocks as schematics. The run ended with exit 0 and SIGNOFF PASS on both the channel and the core. It took 18.3 minutes on 8 cores and 118.9 CPU-minutes (user 118.0, system 0.9), within the 150 that a 2-core machine allows. Earlier clean-clone runs at 9ebb5f7, ef6c43b, 793d3e2, 7b349c7, 8a36a31, da27cf6 and 1d03705 took 117.9, 124.6, 135.5, 121.7, 129.1, 127.6 and 116.6 CPU-minutes.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Responsivity at 35 GHz, -40 dBm (MV/W) | at least 0.3 | 8.12 | 3.37 | 2.47 |
-| NEP at 100 kHz (pW/rtHz) | at most 50, stretch 20 | 0.99 | 2.34 | 3.16 |
-| Video bandwidth (MHz) | at least 1 | 2.97 | 2.85 | 3.08 |
-| Offset after calibration, 20 samples (mV) | -40 to 40 | -16.0 to 13.7 | -15.2 to 17.7 | -17.2 to 17.2 |
-| Offset before calibration at DETP - DETN, sigma of the samples (mV) | reported | 5.79 | 4.89 | 6.43 |
+| Responsivity at 35 GHz, -40 dBm (MV/W) | at least 0.3 | 8.15 | 3.65 | 2.25 |
+| NEP at 100 kHz (pW/rtHz) | at most 50, stretch 20 | 0.99 | 2.18 | 3.29 |
+| Video bandwidth (MHz) | at least 1 | 2.99 | 2.86 | 3.03 |
+| Offset after calibration, 20 samples (mV) | -40 to 40 | -29.2 to 17.6 | -14.1 to 13.1 | -24.0 to 22.0 |
+| Offset before calibration at DETP - DETN, standard deviation of the samples (mV) | reported | 6.61 | 5.52 | 7.40 |
 | Calibration time after reset release (us) | at most 20 | 17.75 | 17.75 | 17.75 |
-| Supply current in hold (uA) | at most 150 at typical | 91.0 | | |
-| Offset drift -40 to 85 C after a 27 C calibration, 10 samples (mV) | stretch, -40 to 40 | -83.4 to 58.3 (7 of its 20 values, two a sample, outside) | | |
-| Whole channel calibrates, holds and detects a burst | works = 1 | 1 (burst 0.84 MV/W, 25.4 noise sigma) | 1 (0.45 MV/W, 14.1 sigma) | 1 (0.41 MV/W, 12.6 sigma) |
+| Supply current in hold (uA) | at most 150 at typical | 92.4 | | |
+| Offset drift -40 to 85 C after a 27 C calibration, 10 samples (mV) | stretch, -40 to 40 | -94.0 to 95.2 (8 of its 20 values, two a sample, outside) | | |
+| Whole channel calibrates, holds and detects a burst | works = 1 | 1 (burst 0.85 MV/W, 22.1 noise sigma) | 1 (0.46 MV/W, 12.8 sigma) | 1 (0.38 MV/W, 10.5 sigma) |
 | Bias start-up, preamp tail over 2 IREF | at least 0.5 | 1.06 | 0.72 | 1.47 |
-| Model against transistors on responsivity (%) | at most 10 | 3.56 | 3.85 | 3.47 |
+| Model against transistors on responsivity (%) | at most 10 | 3.60 | 3.87 | 4.88 |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
 | Search logic flow: routing violations, setup and hold slack slow and fast (ns), derate (%) | 0, at least 0, 5 | 0; 0.000, 0.327; 0.000, 0.079; 5 | | |
-| Chain gain, 4 supply and temperature points a corner (project row) | 100 to 150 | 111.4 to 133.8 | 110.4 to 134.5 | 113.4 to 133.4 |
-| Smallest headroom margin, same points (mV, project row) | at least 0 | 17.7 | 2.2 | 31.8 |
-| Trim DAC mid-scale transition, sigma of 20 samples (steps, project row) | at most 0.15 | 0.148 | | |
-| Trim DAC error 0.5 us after a code change (steps, project row) | at most 0.1 | 0.003 | 0.001 | 0.025 |
-| Trim range from code 128 (mV, project row) | at least 19.6 | 28.5 | 21.4 | 31.4 |
+| Chain gain, 4 supply and temperature points a corner (project row) | 100 to 150 | 110.3 to 133.5 | 110.6 to 134.4 | 104.6 to 132.9 |
+| Smallest headroom margin, same points (mV, project row) | at least 0 | 17.7 | 2.2 | 24.6 |
+| Video bandwidth, same points (MHz, project row) | at least 1 | 2.82 to 3.14 | 2.60 to 2.88 | 2.95 to 3.43 |
+| Trim DAC mid-scale transition, sigma of 20 samples (steps, project row) | at most 0.15 | 0.095 | | |
+| Trim DAC error 0.5 us after a code change, same points (steps, project row) | at most 0.1 | 0.032 | 0.038 | 0.023 |
+| Trim range from code 128 (mV, project row) | at least 19.6 | 30.2 | 20.8 | 39.6 |
+| Trim unit 10 us after the supply ramp, of its settled value (project row) | at least 0.99 | 1.000 | 0.997 | 1.000 |
 
-The chain gain is about 122 at typical. The 35 GHz transients run the trapezoidal rule at fixed 2 ps steps, with the drive at the frequency that those steps answer as 35 GHz, at reltol 1e-5, vntol 1e-9, abstol 1e-15 and chgtol 1e-18 (benches/rf_settings.inc), because at the default reltol of 1e-3 the Newton error is as large as the rectified rise. All three planted faults were caught: the gain2 neutralisation capacitors a hundred times too large failed video_bandwidth, the RF group's emitter resistor drawn at half length failed headroom, and the redundant trial that steps the held code the wrong way failed logic_bench. The core's configuration passed with zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the responsivity row on the extracted core at 8.12 MV/W (typical), 3.37 (slow_cold) and 2.47 (fast_hot). The model bench reads its Dicke resolution for a 100 K scene in 1 ms as 1569, 1234 and 1834 K at typical, slow_cold and fast_hot, set by the detector's NEP at the 1 kHz switching frequency (1.51, 3.49 and 5.06 pW/rtHz). Both setup slacks of the flow read zero because OpenSTA reports the CKC latch, which borrows time, at zero slack.
+The chain gain is about 121 at typical. The 35 GHz transients run the trapezoidal rule at fixed 2 ps steps, with the drive at the frequency that those steps answer as 35 GHz, at reltol 1e-5, vntol 1e-9, abstol 1e-15 and chgtol 1e-18 (benches/rf_settings.inc), because at the default reltol of 1e-3 the Newton error is as large as the rectified rise. All three planted faults were caught: the gain2 neutralisation capacitors a hundred times too large failed video_bandwidth, the RF group's emitter resistor drawn at half length failed headroom, and the redundant trial that steps the held code the wrong way failed logic_bench. The core's configuration passed with zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the responsivity row on the extracted core at 8.15 MV/W (typical), 3.65 (slow_cold) and 2.25 (fast_hot). The model bench reads its Dicke resolution for a 100 K scene in 1 ms as 1567, 1227 and 1841 K at typical, slow_cold and fast_hot, set by the detector's NEP at the 1 kHz switching frequency (1.50, 3.25 and 5.21 pW/rtHz). Both setup slacks of the flow read zero because OpenSTA reports the CKC latch, which borrows time, at zero slack.
 
 `make rf-convergence` ran the core's 35 GHz transient at typical and -40 dBm at 2, 1 and 0.5 ps and at reltol 1e-5 and 1e-6, with the drawn core extracted, at commit cf5d055 (30.4 CPU-minutes). The detector rise read 6.663 mV at CI's 2 ps and 1e-5, 6.663 mV at 2 ps and 1e-6, 6.648 mV at 1 ps at both tolerances, and 6.643 and 6.640 mV at 0.5 ps, so CI's figure is converged within 0.34 %. Runs of the core's responsivity bench at 2 and 1 ps at slow_cold and fast_hot, with the decks of the same commit, agreed within 0.27 % (2.707 against 2.700 mV and 2.108 against 2.104 mV).
 
-The function bench calibrates the whole channel from reset, holds the code, and drives a 20 ns burst at -35 dBm through the port and match. It reads the output step in the 40 ns after the burst against 25 windows of 40 ns in the hold, with the chain's noise injected. The bench runs at the tolerances of the 35 GHz benches, and three paced capacitors hold its steps near 1 ps while the burst is on (doc/failures.rst, "Function burst at one truncation tolerance"). `make burst-check` at commit ef6c43b read a detector rise of 8.456 mV in the function bench at typical against 8.428 mV from a fixed 1 ps run of the same burst on the core with its real loads, a ratio of 1.003 (8.0 CPU-minutes). The same comparison at slow_cold and fast_hot gave 3.485 against 3.468 mV and 2.825 against 2.800 mV. With the decks of commit e0d32d0, halving the function bench's step (`--at rf_step=0.5p`) moved the output step by -0.02, -0.8 and +1.1 % and the detector rise by -0.1, -1.3 and +1.3 % at typical, slow_cold and fast_hot, and rf_tolerance 3e-6 at typical moved no figure by more than 0.13 %; works stayed 1 and the ratio to the noise at least 12.7.
+The function bench calibrates the whole channel from reset, holds the code, and drives a 20 ns burst at -35 dBm through the port and match. It reads the output step in the 40 ns after the burst against 25 windows of 40 ns in the hold, with the chain's noise injected. The bench runs at the tolerances of the 35 GHz benches, and three paced capacitors hold its steps near 1 ps while the burst is on (doc/failures.rst, "Function burst at one truncation tolerance"). `make burst-check` at commit 1cbb3bc read a detector rise of 8.500 mV in the function bench at typical against 8.455 mV from a fixed 1 ps run of the same burst on the core with its real loads, a ratio of 1.005. The same comparison at slow_cold and fast_hot (the target's two commands with the corner changed) gave 3.556 against 3.720 mV (0.956, with the bench's steps at 1.15 ps in the burst) and 2.733 against 2.713 mV (1.007). With the decks of commit e0d32d0, halving the function bench's step (`--at rf_step=0.5p`) moved the output step by -0.02, -0.8 and +1.1 % and the detector rise by -0.1, -1.3 and +1.3 % at typical, slow_cold and fast_hot, and rf_tolerance 3e-6 at typical moved no figure by more than 0.13 %; works stayed 1 and the ratio to the noise at least 12.7.
 
 `make calibration-sweep` ran the calibration bench on 100 mismatch samples at slow_cold with seed 7 (samples 70001 to 70100, none of them CI's) at commit 6ad8983, with the drawn core extracted. Every sample ran and held its offset within -21.9 to +19.8 mV. The offset before calibration had a sigma of 3.84 mV (-9.7 to +9.0 mV), and the held codes ran from 69 to 174. The run took 72 CPU-minutes.
 
-`signoff sim signoff/channel.toml startup --at ramp=1m` starts the channel from a slower supply ramp. 1 ms ramps gave the bias currents of the 10 us ramp of CI at every corner (1.059, 0.724 and 1.472 at typical, slow_cold and fast_hot).
+`signoff sim signoff/channel.toml startup --corner C --at ramp=1m` starts the channel from a slower supply ramp. At commit 1cbb3bc, 1 ms ramps gave the bias currents of the 10 us ramp of CI at every corner (1.059, 0.724 and 1.472 at typical, slow_cold and fast_hot), with the trim unit at its settled value 10 us after the ramp.
 
-`make crossings` (outside CI) ran the short benches with the passives and the transistors at opposite corners. Every row held except the trim settling at ff, 85 C and 1.08 V with wcs passives (0.55 step against 0.1), which stands in signoff/pending. doc/datasheet.rst has its figures.
+`make crossings` (outside CI) ran the short benches with the passives and the transistors at opposite corners at commit 1cbb3bc, and every row held at both, with the trim settling at 0.029 and 0.056 step at worst over the supply and temperature ends. doc/datasheet.rst has its figures.
+
+`make calibration-slow-hot` (outside CI) calibrated ten mismatch samples with slow transistors and passives at 85 C and 1.08 V, where the chain's bandwidth is lowest (2.59 MHz), at commit 1cbb3bc. Every sample held its offset within -13.2 to +14.9 mV, and every calibration ended 17.75 us after reset.
+
+`make powerup CORNER=slow_cold SAMPLES=2` and `CORNER=fast_hot` (outside CI) calibrated from a 10 us supply and IREF ramp with RST_N released 10 us after it, at commit 1cbb3bc. The held offsets were -3.4 and +10.0 mV at slow_cold and +9.7 and +13.2 mV at fast_hot, with every calibration ending 17.75 us after reset.
 
 ## Using it
 
@@ -78,7 +84,7 @@ Two commands set up and check a fresh machine of this project's kind (with ngspi
 
 `signoff` is a required tool. It is the project's sign-off command and is installed on every machine of this kind. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints.
 
-Other targets: `make op CORNER=slow_cold` prints the headroom of every chain node, `make trimdac SAMPLES=20` the trim DAC's steps and mid-scale transition, `make comparator` the comparator's offset, decision time and filter, `make logic` the search logic's benches, `make flow` takes the search logic through the kit's OpenROAD flow, `make crossings` runs the short benches with the passives and the transistors at opposite corners, `make rf-convergence` runs the core's 35 GHz transient at finer steps and tolerances, `make burst-check` compares the function bench's detector rise with a fixed-step run of the core, `make plots RUN=DIR COMMIT=HASH` redraws the datasheet's plots and its results table from the signoff run in DIR (the build/signoff folder of a clean clone) made at HASH, and `make gmid` regenerates the gm/ID tables in model/. `make layout` draws the core into build/layout/core.gds (gdstk from PyPI, KLayout for the kit's PCells), and `signoff run signoff/core.toml` checks it with DRC, LVS and its extracted responsivity. doc/layout.rst describes the drawing.
+Other targets: `make op CORNER=slow_cold` prints the headroom of every chain node, `make trimdac SAMPLES=20` the trim DAC's steps and mid-scale transition, `make comparator` the comparator's offset, decision time and filter, `make logic` the search logic's benches, `make flow` takes the search logic through the kit's OpenROAD flow, `make crossings` runs the short benches with the passives and the transistors at opposite corners, `make calibration-slow-hot` the calibration with slow transistors and passives at 85 C and 1.08 V, `make powerup` a calibration from the supply ramp, `make rf-convergence` runs the core's 35 GHz transient at finer steps and tolerances, `make burst-check` compares the function bench's detector rise with a fixed-step run of the core, `make plots RUN=DIR COMMIT=HASH` redraws the datasheet's plots and its results table from the signoff run in DIR (the build/signoff folder of a clean clone) made at HASH, and `make gmid` regenerates the gm/ID tables in model/. `make layout` draws the core into build/layout/core.gds (gdstk from PyPI, KLayout for the kit's PCells), and `signoff run signoff/core.toml` checks it with DRC, LVS and its extracted responsivity. doc/layout.rst describes the drawing.
 
 ## Layout of the repository
 
