@@ -76,6 +76,8 @@ foreach code 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 254 255
   if $code = 128
     let total = abs(i(vground)) * 1e9
     set supply_current = "$&total"
+    * 0.3 V for a bench current source; the bias block's xm7 needs 0.15 V, which the op
+    * bench's trim_source margin holds in the whole channel
     let headroom = ($supply - 0.3 - v(itrim)) * 1e3
     set itrim_headroom = "$&headroom"
   end
