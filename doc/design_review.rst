@@ -198,7 +198,8 @@ test that covers it. No limit of the specification was eased.
        transients at tight tolerances and the function bench's paced burst,
        124.6, at 9ebb5f7 117.9, and at 1cbb3bc, with the trim start-up
        row and the trim settling and bandwidth rows at the supply and
-       temperature ends, 118.9.
+       temperature ends, 118.9, and at d4603d0 126.7 with other
+       simulations sharing the machine.
      - the timed clean-clone CI run named in the README.
    * - 20
      - At fast_hot the trim step is 245 uV and the gain 117, so half a step

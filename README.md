@@ -34,7 +34,7 @@ RST_N must stay low for at least 10 us after VDD and IREF are valid, by when the
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone at commit 1cbb3bc, 2026-12-21, with an empty HOME and nothing beside the clone (so signoff's lock comparison read N/A). Every channel figure comes from the channel with the drawn core extracted (capacitance only, parallel MOS fingers as one instance) and the other blocks as schematics. The run ended with exit 0 and SIGNOFF PASS on both the channel and the core. It took 18.3 minutes on 8 cores and 118.9 CPU-minutes (user 118.0, system 0.9), within the 150 that a 2-core machine allows. Earlier clean-clone runs at 9ebb5f7, ef6c43b, 793d3e2, 7b349c7, 8a36a31, da27cf6 and 1d03705 took 117.9, 124.6, 135.5, 121.7, 129.1, 127.6 and 116.6 CPU-minutes.
+Figures from `bash .ci/run` on a clean clone at commit 1cbb3bc, 2026-12-21, with an empty HOME and nothing beside the clone (so signoff's lock comparison read N/A). Every channel figure comes from the channel with the drawn core extracted (capacitance only, parallel MOS fingers as one instance) and the other blocks as schematics. The run ended with exit 0 and SIGNOFF PASS on both the channel and the core. It took 18.3 minutes on 8 cores and 118.9 CPU-minutes (user 118.0, system 0.9), within the 150 that a 2-core machine allows. The last clean-clone run at d4603d0, which changes only documents and a bench comment, gave the same figures to every digit and SIGNOFF PASS on both in 20.2 minutes and 126.7 CPU-minutes (user 125.7, system 1.0), with other simulations sharing the machine. Earlier clean-clone runs at 9ebb5f7, ef6c43b, 793d3e2, 7b349c7, 8a36a31, da27cf6 and 1d03705 took 117.9, 124.6, 135.5, 121.7, 129.1, 127.6 and 116.6 CPU-minutes.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ The function bench calibrates the whole channel from reset, holds the code, and 
 
 `make crossings` (outside CI) ran the short benches with the passives and the transistors at opposite corners at commit 1cbb3bc, and every row held at both, with the trim settling at 0.029 and 0.056 step at worst over the supply and temperature ends. doc/datasheet.rst has its figures.
 
-`make calibration-slow-hot` (outside CI) calibrated ten mismatch samples with slow transistors and passives at 85 C and 1.08 V, where the chain's bandwidth is lowest (2.59 MHz), at commit 1cbb3bc. Every sample held its offset within -13.2 to +14.9 mV, and every calibration ended 17.75 us after reset.
+`make calibration-slow-hot` (outside CI) calibrated ten mismatch samples with slow transistors and passives at 85 C and 1.08 V, where the chain's bandwidth is lowest (2.59 MHz), at commit 1cbb3bc. Every sample held its offset within -13.2 to +14.9 mV, and every calibration ended 17.75 us after reset. Two of its samples rerun at reltol 1e-5 with half the step held the same codes and offsets within 1 uV, and two `make powerup` samples at slow_cold rerun the same way gave the same held offsets. The function bench at fast_hot with half its step (`--at rf_step=0.5p`, at commit 1cbb3bc) read a step of 121.9 mV and 10.66 noise sigma against 120.0 mV and 10.48 in CI.
 
 `make powerup CORNER=slow_cold SAMPLES=2` and `CORNER=fast_hot` (outside CI) calibrated from a 10 us supply and IREF ramp with RST_N released 10 us after it, at commit 1cbb3bc. The held offsets were -3.4 and +10.0 mV at slow_cold and +9.7 and +13.2 mV at fast_hot, with every calibration ending 17.75 us after reset.
 
