@@ -11,8 +11,10 @@ bleed loads, cascoded bias, new trim DAC ladder, slower fine filter), made by
 a reviewer who had only the specification and the plan. Case 26 comes from
 the short benches run with the passives and the transistors at opposite
 corners. Cases 27 to 29 come from a review of the landed channel, which ran
-its own decks beside a clean-clone CI, and cases 30 to 33 from a review of
-the channel over the whole supply and temperature range. Each row gives the
+its own decks beside a clean-clone CI, cases 30 to 33 from a review of
+the channel over the whole supply and temperature range, and case 34 from a
+DRC run of the drawn core that measures the latch-up rule LU.b from each
+part of an active. Each row gives the
 failing case, its severity, the fix or the reason for none, and the bench or
 test that covers it. No limit of the specification was eased.
 
@@ -374,3 +376,16 @@ test that covers it. No limit of the specification was eased.
        -13.2 to +14.9 mV at the output in 17.75 us.
      - row video_bandwidth_range, make calibration-slow-hot (recorded in
        the README).
+   * - 34
+     - Parts of the preamplifier tail's lower row, at its centre and both
+       ends, lay 20 to 22 um from the nearest substrate tie, against the
+       20 um of the kit's latch-up rule LU.b. The kit's deck flags an active
+       shape only where none of it comes within 20 um of a tie, so signoff's
+       DRC passed.
+     - serious
+     - Five substrate ties on the ground channel between the two tail rows,
+       one over each unit's centre. Area, DRC and LVS are unchanged, and
+       the core's responsivity at typical read 8.148 MV/W against 8.15.
+     - layout/core.py's latch-up check, which stops the drawing on any part
+       of N+ active outside the n-well over 20 um from a tie, and its tests
+       in tests/test_layout_check.py.

@@ -327,6 +327,16 @@ Bleed well too far from its ties
   from a tie. Fix: the two inner halves are 2.6 um apart with a VDD tie
   between them, joined on Metal1 to their own sources.
 
+Tail's lower row far from its ties
+  The preamplifier tail's two thick-oxide rows had substrate ties only above
+  the upper row. The centre and both ends of the lower row lay 20 to 22 um
+  from the nearest tie, which breaks the latch-up rule LU.b for those parts of
+  the active. The kit's deck did not report it, because it flags an active
+  shape only where none of it is within 20 um of a tie. Fix: five more ties
+  on the ground channel between the two rows, one over each unit's centre,
+  with their active 0.5 um clear of the lower row's thick oxide, and the
+  layout script checks the distance from each point of the active.
+
 Tail ties merged with source vias
   The tail's substrate ties were placed 2.5 um right of each unit's centre,
   0.19 um from the unit's source pin on the same ground channel, and the two

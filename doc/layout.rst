@@ -86,8 +86,12 @@ centres. Each array net leaves on its own Metal4 spine at the side of its
 group. Elsewhere the pins rise to Metal4, run vertically on Metal4 and join
 along Metal3 channels between the rows of devices. The MIM plates use Metal5
 and TopMetal1. Before it writes the GDS, the script checks every metal for
-shorts and spacing between nets and for gaps within a net, and stops on any
-finding.
+shorts and spacing between nets and for gaps within a net, and checks that
+every part of N+ active outside the n-well lies within 20 um of a substrate
+tie, measured from each point of the active as the kit's rule LU.b states it.
+It stops on any finding. The kit's KLayout deck, which signoff runs, flags an
+active shape under LU.b only where no part of it comes within 20 um of a tie,
+so it does not see a far part of an active that is near a tie elsewhere.
 
 .. list-table::
    :header-rows: 1
@@ -154,8 +158,10 @@ with a one-finger dummy and a tie at each end.
 Every half of a row has the same orientation. The bleeds share one n-well
 with VDD ties at both ends and one at the centre, which keeps every PMOS
 active within the 20 um of the latch-up rule. The tail units sit under one
-ThickGateOx shape a row, which also covers their gate contacts, and the
-substrate ties of the tail lie above its upper row. The preamplifier loads are
+ThickGateOx shape a row, which also covers their gate contacts. The tail's
+substrate ties lie on the ground channel between its two rows and above its
+upper row, one over each unit's centre, so that every part of its active is
+within the 20 um of the latch-up rule LU.b. The preamplifier loads are
 eight segments each, interdigitated in pairs outside the detector loads, with
 both signal ends on the left and both supply ends on the right beside the VDD
 rail.

@@ -29,7 +29,7 @@ LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
     "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
-    "topvia1": (125, 0), "tm1": (126, 0), "thickox": (44, 0),
+    "topvia1": (125, 0), "tm1": (126, 0), "thickox": (44, 0), "nsdblock": (7, 21),
 }
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 CUTS = {"m1": ("via1", 0.19), "m2": ("via2", 0.19), "m3": ("via3", 0.19),
@@ -39,6 +39,8 @@ WIRE = 0.3
 PAD = 0.4
 TOP_PAD = 1.64
 M5_TOP_PAD = 0.62
+# largest distance from N+ active outside the n-well to a substrate tie (kit rule LU.b)
+LATCHUP = 20.0
 
 
 def pad_size(metal, cut_above, cut_below):
@@ -279,6 +281,27 @@ class Drawing:
         return Pin(x, y, "m1")
 
     # checks
+
+    def latchup(self):
+        """Every part of N+ active outside the n-well within LATCHUP um of a substrate tie.
+
+        The distance is Euclidean, from each point of the active, as the kit's rule LU.b states
+        it; a tie is p+ active outside the n-well."""
+        def layer(name):
+            number, datatype = LAYERS[name]
+            return self.top.get_polygons(layer=number, datatype=datatype)
+
+        activ, psd, nwell = layer("activ"), layer("psd"), layer("nwell")
+        n_active = gdstk.boolean(gdstk.boolean(activ, psd + layer("nsdblock"), "not"), nwell, "not")
+        ties = gdstk.boolean(gdstk.boolean(activ, psd, "and"), nwell, "not")
+        reach = gdstk.offset(ties, LATCHUP, join="round", tolerance=1e-3) if ties else []
+        faults = []
+        for part in gdstk.boolean(n_active, reach, "not"):
+            if part.area() > 1e-6:
+                (x0, y0), (x1, y1) = part.bounding_box()
+                faults.append(f"latch-up: N+ active {x0:.3f},{y0:.3f},{x1:.3f},{y1:.3f} "
+                              f"is over {LATCHUP} um from a substrate tie")
+        return faults
 
     def check(self):
         """Shorts and spacing between nets, and gaps within a net, on every metal."""
@@ -607,6 +630,15 @@ def draw():
         y_last = y_channel
         y_channel = y_tail + tail_finger + 1.2
         ground_pins.append((y_channel, source_pins))
+        if index < tail["rows"] - 1:
+            # substrate ties on the ground channel between two rows, one a unit: the lower row's
+            # active is over 20 um from the ties above the last row (latch-up), and each tie's
+            # active keeps 0.5 um from the thick oxide below it (0.27 um at least)
+            y_tie = y_tail + tail_finger + 0.52 + 0.5 + 0.5
+            for unit in range(per_row):
+                x = x_tail0 + unit * (tail_width + 1.0) + tail_width / 2
+                d.tap(x, y_tie, "VSS")
+                d.via(x, y_channel, "m1", "m3", "VSS")
         y_channel += 0.7
     d.spine("cs", x_cs, y_c, y_last)
     d.spine("VBN", x_vbn, y_first + 0.7, y_last + 1.4)
@@ -630,11 +662,11 @@ def draw():
 
 def main():
     d = draw()
-    faults = d.check()
+    faults = d.check() + d.latchup()
     for fault in faults:
         print(fault, file=sys.stderr)
     if faults:
-        raise SystemExit(f"{len(faults)} spacing faults between nets")
+        raise SystemExit(f"{len(faults)} faults in the drawing")
     out = BUILD / "core.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     d.library.write_gds(str(out))

@@ -50,3 +50,57 @@ def test_joined_pieces_of_a_net_pass():
     drawing.hwire("m3", 0.0, 0.55, 0.0, "a")
     drawing.hwire("m4", 0.0, 0.55, 0.0, "a")
     assert drawing.check() == []
+
+
+def tie(drawing, x, y):
+    drawing.rect("activ", x, y, x + 1.0, y + 1.0)
+    drawing.rect("psd", x - 0.03, y - 0.03, x + 1.03, y + 1.03)
+
+
+def test_active_near_a_tie_passes():
+    # the active's far corner is 14 * sqrt(2) = 19.8 um from the tie's corner
+    drawing = core.Drawing()
+    tie(drawing, 0.0, 0.0)
+    drawing.rect("activ", 14.0, 14.0, 15.0, 15.0)
+    assert drawing.latchup() == []
+
+
+def test_diagonal_distance_is_euclidean():
+    # the active's far corner is 14.5 * sqrt(2) = 20.5 um from the tie's corner, though
+    # 14.5 um along each axis
+    drawing = core.Drawing()
+    tie(drawing, 0.0, 0.0)
+    drawing.rect("activ", 14.5, 14.5, 15.5, 15.5)
+    assert len(drawing.latchup()) == 1
+
+
+def test_far_part_of_a_touching_active_fails():
+    # the active starts 4 um from the tie and ends 39 um from it
+    drawing = core.Drawing()
+    tie(drawing, 0.0, 0.0)
+    drawing.rect("activ", 5.0, 0.0, 40.0, 1.0)
+    faults = drawing.latchup()
+    assert len(faults) == 1
+    assert "21.000,0.000,40.000,1.000" in faults[0]
+
+
+def test_active_without_a_tie_fails():
+    drawing = core.Drawing()
+    drawing.rect("activ", 0.0, 0.0, 1.0, 1.0)
+    assert len(drawing.latchup()) == 1
+
+
+def test_active_in_the_well_is_not_checked():
+    drawing = core.Drawing()
+    tie(drawing, 0.0, 0.0)
+    drawing.rect("activ", 40.0, 0.0, 41.0, 1.0)
+    drawing.rect("nwell", 39.0, -1.0, 42.0, 2.0)
+    assert drawing.latchup() == []
+
+
+def test_p_active_in_the_well_is_not_a_tie():
+    drawing = core.Drawing()
+    tie(drawing, 0.0, 0.0)
+    drawing.rect("nwell", -1.0, -1.0, 2.0, 2.0)
+    drawing.rect("activ", 5.0, 0.0, 6.0, 1.0)
+    assert len(drawing.latchup()) == 1
