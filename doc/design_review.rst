@@ -123,7 +123,7 @@ test that covers it. No limit of the specification was eased.
      - A cascoded preamplifier with PMOS bleed sources that carry 83 % of
        each drain current, so its 152 kOhm loads drop 0.28 V at a stage gain
        of about 32. Thick-oxide tails and a cascoded constant-gm core keep
-       the currents off the supply. The gain is 105 to 134 (CI at 1cbb3bc).
+       the currents off the supply. The gain is 105 to 134 (CI at 9a2d603).
      - op bench, project row chain_gain (100 to 150) at every corner and at
        1.08 and 1.32 V with -40 and 85 C.
    * - 13
@@ -200,8 +200,9 @@ test that covers it. No limit of the specification was eased.
        transients at tight tolerances and the function bench's paced burst,
        124.6, at 9ebb5f7 117.9, and at 1cbb3bc, with the trim start-up
        row and the trim settling and bandwidth rows at the supply and
-       temperature ends, 118.9, and at d4603d0 126.7 with other
-       simulations sharing the machine.
+       temperature ends, 118.9, at d4603d0 126.7 with other simulations
+       sharing the machine, and at 9a2d603, with the tail's added substrate
+       ties, 120.9.
      - the timed clean-clone CI run named in the README.
    * - 20
      - At fast_hot the trim step is 245 uV and the gain 117, so half a step
@@ -259,9 +260,9 @@ test that covers it. No limit of the specification was eased.
        -94 to +118 mV at the output at slow_cold, -133 to +163 mV at
        typical and -172 to +210 mV at fast_hot (a DC sweep of the idle
        channel with the circuits of commit ef6c43b, run outside CI). The
-       20 ns burst at -35 dBm steps the output by 146 mV at slow_cold and
+       20 ns burst at -35 dBm steps the output by 149 mV at slow_cold and
        120 mV at fast_hot, inside that range, and by 269 mV at typical,
-       where the chain compresses it (CI at commit 1cbb3bc). The function row
+       where the chain compresses it (CI at commit 9a2d603). The function row
        asks for 0.3 MV/W and ten standard deviations, which the compressed
        step meets, and the responsivity row carries the linearity.
      - function bench, which prints the step and its ratio to the noise.
@@ -304,9 +305,9 @@ test that covers it. No limit of the specification was eased.
        capacitors with the drive set for them, and a 20 ns burst at -35 dBm
        for ten standard deviations and 0.3 MV/W at every corner. The rise
        that the bench reads agreed with a fixed 1 ps run of the core within
-       1 % at every corner at ef6c43b. At 1cbb3bc it agrees within 1 % at
-       typical and fast_hot and reads 4.4 % low at slow_cold, where the
-       steps averaged 1.15 ps, inside the bench's 0.8 to 1.2 ps band.
+       1 % at every corner at ef6c43b. At 9a2d603 it agrees within 1 % at
+       typical and fast_hot and reads 1.4 % low at slow_cold, where the
+       steps averaged 1.06 ps, inside the bench's 0.8 to 1.2 ps band.
      - rows function_typical and function, ``make burst-check`` (recorded
        in the README).
    * - 29
@@ -384,8 +385,10 @@ test that covers it. No limit of the specification was eased.
        DRC passed.
      - serious
      - Five substrate ties on the ground channel between the two tail rows,
-       one over each unit's centre. Area, DRC and LVS are unchanged, and
-       the core's responsivity at typical read 8.148 MV/W against 8.15.
+       one over each unit's centre. The block's outline is unchanged, DRC
+       finds nothing and LVS matches, and the extracted core's responsivity
+       reads 8.15, 3.65 and 2.25 MV/W at typical, slow_cold and fast_hot
+       (CI at 9a2d603).
      - layout/core.py's latch-up check, which stops the drawing on any part
        of N+ active outside the n-well over 20 um from a tie, and its tests
        in tests/test_layout_check.py.

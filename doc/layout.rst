@@ -210,9 +210,9 @@ the bottom row as a dummy, which LVS must refuse.
 Results
 -------
 
-From ``bash .ci/run`` on a clean clone at commit 1cbb3bc, whose core
+From ``bash .ci/run`` on a clean clone at commit 9a2d603, whose core
 configuration ended with SIGNOFF PASS. LVS matched 36 devices and 10 ports,
-the planted layout fault was caught by LVS, and Magic extracted 826 fF of
+the planted layout fault was caught by LVS, and Magic extracted 827 fF of
 wiring. Area is 25287 um2.
 
 .. list-table::

@@ -34,7 +34,7 @@ RST_N must stay low for at least 10 us after VDD and IREF are valid, by when the
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone at commit 1cbb3bc, 2026-12-21, with an empty HOME and nothing beside the clone (so signoff's lock comparison read N/A). Every channel figure comes from the channel with the drawn core extracted (capacitance only, parallel MOS fingers as one instance) and the other blocks as schematics. The run ended with exit 0 and SIGNOFF PASS on both the channel and the core. It took 18.3 minutes on 8 cores and 118.9 CPU-minutes (user 118.0, system 0.9), within the 150 that a 2-core machine allows. The last clean-clone run at d4603d0, which changes only documents and a bench comment, gave the same figures to every digit and SIGNOFF PASS on both in 20.2 minutes and 126.7 CPU-minutes (user 125.7, system 1.0), with other simulations sharing the machine. Earlier clean-clone runs at 9ebb5f7, ef6c43b, 793d3e2, 7b349c7, 8a36a31, da27cf6 and 1d03705 took 117.9, 124.6, 135.5, 121.7, 129.1, 127.6 and 116.6 CPU-minutes.
+Figures from `bash .ci/run` on a clean clone at commit 9a2d603, 2026-12-24, with an empty HOME and nothing beside the clone (so signoff's lock comparison read N/A). Every channel figure comes from the channel with the drawn core extracted (capacitance only, parallel MOS fingers as one instance) and the other blocks as schematics. The run ended with exit 0 and SIGNOFF PASS on both the channel and the core. It took 19.0 minutes on 8 cores and 120.9 CPU-minutes (user 120.1, system 0.9), within the 150 that a 2-core machine allows. Earlier clean-clone runs at d4603d0 (with other simulations sharing the machine), 1cbb3bc, 9ebb5f7, ef6c43b, 793d3e2, 7b349c7, 8a36a31, da27cf6 and 1d03705 took 126.7, 118.9, 117.9, 124.6, 135.5, 121.7, 129.1, 127.6 and 116.6 CPU-minutes.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ Figures from `bash .ci/run` on a clean clone at commit 1cbb3bc, 2026-12-21, with
 | Calibration time after reset release (us) | at most 20 | 17.75 | 17.75 | 17.75 |
 | Supply current in hold (uA) | at most 150 at typical | 92.4 | | |
 | Offset drift -40 to 85 C after a 27 C calibration, 10 samples (mV) | stretch, -40 to 40 | -94.0 to 95.2 (8 of its 20 values, two a sample, outside) | | |
-| Whole channel calibrates, holds and detects a burst | works = 1 | 1 (burst 0.85 MV/W, 22.1 noise sigma) | 1 (0.46 MV/W, 12.8 sigma) | 1 (0.38 MV/W, 10.5 sigma) |
+| Whole channel calibrates, holds and detects a burst | works = 1 | 1 (burst 0.85 MV/W, 22.1 noise sigma) | 1 (0.47 MV/W, 13.1 sigma) | 1 (0.38 MV/W, 10.5 sigma) |
 | Bias start-up, preamp tail over 2 IREF | at least 0.5 | 1.06 | 0.72 | 1.47 |
 | Model against transistors on responsivity (%) | at most 10 | 3.60 | 3.87 | 4.88 |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
@@ -63,7 +63,7 @@ The chain gain is about 121 at typical. The 35 GHz transients run the trapezoida
 
 `make rf-convergence` ran the core's 35 GHz transient at typical and -40 dBm at 2, 1 and 0.5 ps and at reltol 1e-5 and 1e-6, with the drawn core extracted, at commit cf5d055 (30.4 CPU-minutes). The detector rise read 6.663 mV at CI's 2 ps and 1e-5, 6.663 mV at 2 ps and 1e-6, 6.648 mV at 1 ps at both tolerances, and 6.643 and 6.640 mV at 0.5 ps, so CI's figure is converged within 0.34 %. Runs of the core's responsivity bench at 2 and 1 ps at slow_cold and fast_hot, with the decks of the same commit, agreed within 0.27 % (2.707 against 2.700 mV and 2.108 against 2.104 mV).
 
-The function bench calibrates the whole channel from reset, holds the code, and drives a 20 ns burst at -35 dBm through the port and match. It reads the output step in the 40 ns after the burst against 25 windows of 40 ns in the hold, with the chain's noise injected. The bench runs at the tolerances of the 35 GHz benches, and three paced capacitors hold its steps near 1 ps while the burst is on (doc/failures.rst, "Function burst at one truncation tolerance"). `make burst-check` at commit 1cbb3bc read a detector rise of 8.500 mV in the function bench at typical against 8.455 mV from a fixed 1 ps run of the same burst on the core with its real loads, a ratio of 1.005. The same comparison at slow_cold and fast_hot (the target's two commands with the corner changed) gave 3.556 against 3.720 mV (0.956, with the bench's steps at 1.15 ps in the burst) and 2.733 against 2.713 mV (1.007). With the decks of commit e0d32d0, halving the function bench's step (`--at rf_step=0.5p`) moved the output step by -0.02, -0.8 and +1.1 % and the detector rise by -0.1, -1.3 and +1.3 % at typical, slow_cold and fast_hot, and rf_tolerance 3e-6 at typical moved no figure by more than 0.13 %; works stayed 1 and the ratio to the noise at least 12.7.
+The function bench calibrates the whole channel from reset, holds the code, and drives a 20 ns burst at -35 dBm through the port and match. It reads the output step in the 40 ns after the burst against 25 windows of 40 ns in the hold, with the chain's noise injected. The bench runs at the tolerances of the 35 GHz benches, and three paced capacitors hold its steps near 1 ps while the burst is on (doc/failures.rst, "Function burst at one truncation tolerance"). At commit 9a2d603 the function bench of the clean-clone CI run read a detector rise of 8.495 mV at typical against 8.455 mV from a fixed 1 ps run of the same burst on the core with its real loads (the burst run of `make burst-check`), a ratio of 1.005. The same comparison at slow_cold and fast_hot (the burst run with the corner changed, and benches/burst_check.py on the CI run's logs) gave 3.668 against 3.720 mV (0.986, with the bench's steps at 1.06 ps in the burst) and 2.733 against 2.713 mV (1.007). With the decks of commit e0d32d0, halving the function bench's step (`--at rf_step=0.5p`) moved the output step by -0.02, -0.8 and +1.1 % and the detector rise by -0.1, -1.3 and +1.3 % at typical, slow_cold and fast_hot, and rf_tolerance 3e-6 at typical moved no figure by more than 0.13 %; works stayed 1 and the ratio to the noise at least 12.7.
 
 `make calibration-sweep` ran the calibration bench on 100 mismatch samples at slow_cold with seed 7 (samples 70001 to 70100, none of them CI's) at commit 6ad8983, with the drawn core extracted. Every sample ran and held its offset within -21.9 to +19.8 mV. The offset before calibration had a sigma of 3.84 mV (-9.7 to +9.0 mV), and the held codes ran from 69 to 174. The run took 72 CPU-minutes.
 
