@@ -605,6 +605,8 @@ def draw():
     tail_width = tail["fingers"] * (tail["l"] + 0.38) + 0.3
     per_row = tail["count"] // tail["rows"]
     x_tail0 = -(per_row * tail_width + (per_row - 1) * 1.0) / 2
+    # substrate ties sit over the units' centres, where no other pin of a ground channel lies
+    tie_xs = [x_tail0 + unit * (tail_width + 1.0) + tail_width / 2 for unit in range(per_row)]
     y_channel = y_upper + finger + 0.8
     cs_first = [pin("a1", "source", gate_x("a1", 1)), pin("b1", "source", gate_x("b1", 2))]
     ground_pins = []
@@ -631,20 +633,18 @@ def draw():
         y_channel = y_tail + tail_finger + 1.2
         ground_pins.append((y_channel, source_pins))
         if index < tail["rows"] - 1:
-            # substrate ties on the ground channel between two rows, one a unit: the lower row's
-            # active is over 20 um from the ties above the last row (latch-up), and each tie's
-            # active keeps 0.5 um from the thick oxide below it (0.27 um at least)
+            # ties between two rows too, because those above the last row alone are over 20 um
+            # from parts of the lower row (latch-up); each tie's active keeps 0.5 um from the
+            # thick oxide below it (0.27 um at least)
             y_tie = y_tail + tail_finger + 0.52 + 0.5 + 0.5
-            for unit in range(per_row):
-                x = x_tail0 + unit * (tail_width + 1.0) + tail_width / 2
+            for x in tie_xs:
                 d.tap(x, y_tie, "VSS")
                 d.via(x, y_channel, "m1", "m3", "VSS")
         y_channel += 0.7
     d.spine("cs", x_cs, y_c, y_last)
     d.spine("VBN", x_vbn, y_first + 0.7, y_last + 1.4)
 
-    taps = [d.tap(x_tail0 + unit * (tail_width + 1.0) + tail_width / 2, ground_pins[-1][0] + 1.4, "VSS")
-            for unit in range(per_row)]
+    taps = [d.tap(x, ground_pins[-1][0] + 1.4, "VSS") for x in tie_xs]
     ground_pins[-1][1].extend(taps)
     for y, source_pins in ground_pins:
         d.bus("VSS", y, source_pins, reach=[rails["VSS"]])

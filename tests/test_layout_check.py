@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 
 import core  # noqa: E402
@@ -52,26 +54,31 @@ def test_joined_pieces_of_a_net_pass():
     assert drawing.check() == []
 
 
+
 def tie(drawing, x, y):
     drawing.rect("activ", x, y, x + 1.0, y + 1.0)
     drawing.rect("psd", x - 0.03, y - 0.03, x + 1.03, y + 1.03)
 
 
-def test_active_near_a_tie_passes():
-    # the active's far corner is 14 * sqrt(2) = 19.8 um from the tie's corner
-    drawing = core.Drawing()
-    tie(drawing, 0.0, 0.0)
-    drawing.rect("activ", 14.0, 14.0, 15.0, 15.0)
-    assert drawing.latchup() == []
+# each case: an N+ active, a well or none, and the number of faults
+# 14 um along each axis puts the active's far corner 14 * sqrt(2) = 19.8 um from the tie's
+# corner, and 14.5 um puts it 20.5 um away, which a square sizing of the tie would pass
+LATCHUP_CASES = {
+    "diagonal_19p8_passes": ((14.0, 14.0, 15.0, 15.0), None, 0),
+    "diagonal_20p5_fails": ((14.5, 14.5, 15.5, 15.5), None, 1),
+    "active_in_the_well_is_not_checked": ((40.0, 0.0, 41.0, 1.0), (39.0, -1.0, 42.0, 2.0), 0),
+    "p_active_in_the_well_is_not_a_tie": ((5.0, 0.0, 6.0, 1.0), (-1.0, -1.0, 2.0, 2.0), 1),
+}
 
 
-def test_diagonal_distance_is_euclidean():
-    # the active's far corner is 14.5 * sqrt(2) = 20.5 um from the tie's corner, though
-    # 14.5 um along each axis
+@pytest.mark.parametrize("active, well, count", LATCHUP_CASES.values(), ids=LATCHUP_CASES.keys())
+def test_latchup_distance(active, well, count):
     drawing = core.Drawing()
     tie(drawing, 0.0, 0.0)
-    drawing.rect("activ", 14.5, 14.5, 15.5, 15.5)
-    assert len(drawing.latchup()) == 1
+    drawing.rect("activ", *active)
+    if well:
+        drawing.rect("nwell", *well)
+    assert len(drawing.latchup()) == count
 
 
 def test_far_part_of_a_touching_active_fails():
@@ -87,20 +94,4 @@ def test_far_part_of_a_touching_active_fails():
 def test_active_without_a_tie_fails():
     drawing = core.Drawing()
     drawing.rect("activ", 0.0, 0.0, 1.0, 1.0)
-    assert len(drawing.latchup()) == 1
-
-
-def test_active_in_the_well_is_not_checked():
-    drawing = core.Drawing()
-    tie(drawing, 0.0, 0.0)
-    drawing.rect("activ", 40.0, 0.0, 41.0, 1.0)
-    drawing.rect("nwell", 39.0, -1.0, 42.0, 2.0)
-    assert drawing.latchup() == []
-
-
-def test_p_active_in_the_well_is_not_a_tie():
-    drawing = core.Drawing()
-    tie(drawing, 0.0, 0.0)
-    drawing.rect("nwell", -1.0, -1.0, 2.0, 2.0)
-    drawing.rect("activ", 5.0, 0.0, 6.0, 1.0)
     assert len(drawing.latchup()) == 1
