@@ -63,7 +63,7 @@ The chain gain is about 121 at typical. The 35 GHz transients run the trapezoida
 
 `make rf-convergence` ran the core's 35 GHz transient at typical and -40 dBm at 2, 1 and 0.5 ps and at reltol 1e-5 and 1e-6, with the drawn core extracted, at commit cf5d055 (30.4 CPU-minutes). The detector rise read 6.663 mV at CI's 2 ps and 1e-5, 6.663 mV at 2 ps and 1e-6, 6.648 mV at 1 ps at both tolerances, and 6.643 and 6.640 mV at 0.5 ps, so CI's figure is converged within 0.34 %. Runs of the core's responsivity bench at 2 and 1 ps at slow_cold and fast_hot, with the decks of the same commit, agreed within 0.27 % (2.707 against 2.700 mV and 2.108 against 2.104 mV).
 
-The function bench calibrates the whole channel from reset, holds the code, and drives a 20 ns burst at -35 dBm through the port and match. It reads the output step in the 40 ns after the burst against 25 windows of 40 ns in the hold, with the chain's noise injected. The bench runs at the tolerances of the 35 GHz benches, and three paced capacitors hold its steps near 1 ps while the burst is on (doc/failures.rst, "Function burst at one truncation tolerance"). At commit 9a2d603 the function bench of the clean-clone CI run read a detector rise of 8.495 mV at typical against 8.455 mV from a fixed 1 ps run of the same burst on the core with its real loads (the burst run of `make burst-check`), a ratio of 1.005. The same comparison at slow_cold and fast_hot (the burst run with the corner changed, and benches/burst_check.py on the CI run's logs) gave 3.668 against 3.720 mV (0.986, with the bench's steps at 1.06 ps in the burst) and 2.733 against 2.713 mV (1.007). With the decks of commit e0d32d0, halving the function bench's step (`--at rf_step=0.5p`) moved the output step by -0.02, -0.8 and +1.1 % and the detector rise by -0.1, -1.3 and +1.3 % at typical, slow_cold and fast_hot, and rf_tolerance 3e-6 at typical moved no figure by more than 0.13 %; works stayed 1 and the ratio to the noise at least 12.7.
+The function bench calibrates the whole channel from reset, holds the code, and drives a 20 ns burst at -35 dBm through the port and match. It reads the output step in the 40 ns after the burst against 25 windows of 40 ns in the hold, with the chain's noise injected. The bench runs at the tolerances of the 35 GHz benches, and three paced capacitors hold its steps near 1 ps while the burst is on (doc/failures.rst, "Function burst at one truncation tolerance"). At commit 9a2d603 the function bench of the clean-clone CI run read a detector rise of 8.495 mV at typical against 8.455 mV from a fixed 1 ps run of the same burst on the core with its real loads (the burst run of `make burst-check`), a ratio of 1.005. The same comparison at slow_cold and fast_hot (the burst run with the corner changed, and benches/burst_check.py on the CI run's logs) gave 3.668 against 3.720 mV (0.986, with the bench's steps at 1.06 ps in the burst) and 2.733 against 2.713 mV (1.007). At the same commit and at slow_cold, the function bench with half its step (`--at rf_step=0.5p`) read a step of 149.1 mV, 13.10 noise sigma and a detector rise of 3.691 mV, against 148.7 mV, 13.06 and 3.668 mV in CI; at rf_tolerance 3e-6 alone the bench voids its run, because its steps then leave the band that its drive is set for. The fixed-step burst run there read 3.7203 mV at half its step and 3.7195 mV at rf_tolerance 3e-6, against 3.7197 mV. With the decks of commit e0d32d0, halving the function bench's step (`--at rf_step=0.5p`) moved the output step by -0.02, -0.8 and +1.1 % and the detector rise by -0.1, -1.3 and +1.3 % at typical, slow_cold and fast_hot, and rf_tolerance 3e-6 at typical moved no figure by more than 0.13 %; works stayed 1 and the ratio to the noise at least 12.7.
 
 `make calibration-sweep` ran the calibration bench on 100 mismatch samples at slow_cold with seed 7 (samples 70001 to 70100, none of them CI's) at commit 6ad8983, with the drawn core extracted. Every sample ran and held its offset within -21.9 to +19.8 mV. The offset before calibration had a sigma of 3.84 mV (-9.7 to +9.0 mV), and the held codes ran from 69 to 174. The run took 72 CPU-minutes.
 
