@@ -201,8 +201,8 @@ test that covers it. No limit of the specification was eased.
        124.6, at 9ebb5f7 117.9, and at 1cbb3bc, with the trim start-up
        row and the trim settling and bandwidth rows at the supply and
        temperature ends, 118.9, at d4603d0 126.7 with other simulations
-       sharing the machine, and at 9a2d603, with the tail's added substrate
-       ties, 120.9.
+       sharing the machine, at 9a2d603, with the tail's added substrate
+       ties, 120.9, and at 5d7edd0 131.1.
      - the timed clean-clone CI run named in the README.
    * - 20
      - At fast_hot the trim step is 245 uV and the gain 117, so half a step

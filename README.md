@@ -34,7 +34,7 @@ RST_N must stay low for at least 10 us after VDD and IREF are valid, by when the
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone at commit 9a2d603, 2026-12-24, with an empty HOME and nothing beside the clone (so signoff's lock comparison read N/A). Every channel figure comes from the channel with the drawn core extracted (capacitance only, parallel MOS fingers as one instance) and the other blocks as schematics. The run ended with exit 0 and SIGNOFF PASS on both the channel and the core. It took 19.0 minutes on 8 cores and 120.9 CPU-minutes (user 120.1, system 0.9), within the 150 that a 2-core machine allows. Earlier clean-clone runs at d4603d0 (with other simulations sharing the machine), 1cbb3bc, 9ebb5f7, ef6c43b, 793d3e2, 7b349c7, 8a36a31, da27cf6 and 1d03705 took 126.7, 118.9, 117.9, 124.6, 135.5, 121.7, 129.1, 127.6 and 116.6 CPU-minutes.
+Figures from `bash .ci/run` on a clean clone at commit 9a2d603, 2026-12-24, with an empty HOME and nothing beside the clone (so signoff's lock comparison read N/A). Every channel figure comes from the channel with the drawn core extracted (capacitance only, parallel MOS fingers as one instance) and the other blocks as schematics. The run ended with exit 0 and SIGNOFF PASS on both the channel and the core. It took 19.0 minutes on 8 cores and 120.9 CPU-minutes (user 120.1, system 0.9), within the 150 that a 2-core machine allows. The last clean-clone run, at 5d7edd0, which changes only the layout script's form (the same GDS), its tests and documents, gave the same figures to every digit and SIGNOFF PASS on both in 20.6 minutes and 131.1 CPU-minutes (user 130.2, system 1.0). Earlier clean-clone runs at d4603d0 (with other simulations sharing the machine), 1cbb3bc, 9ebb5f7, ef6c43b, 793d3e2, 7b349c7, 8a36a31, da27cf6 and 1d03705 took 126.7, 118.9, 117.9, 124.6, 135.5, 121.7, 129.1, 127.6 and 116.6 CPU-minutes.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
